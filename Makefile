@@ -1,0 +1,64 @@
+PYTHON ?= python3
+CONFIG := signoff/forhold.toml
+CORNERS := typ slow_cold slow_hot fast_hot
+TRANSISTOR_BENCHES := th_ac th_tran preamp_dc noise decision offset wakeup wakeup_offset pd main
+SEEDED_BENCHES := offset wakeup_offset
+export TMPDIR := /tmp
+
+.PHONY: all tables rtl sim-typ corners mismatch check test pending clean
+
+all: rtl
+
+# GENERATED SIZING TABLES
+tables:
+	$(PYTHON) -m forhold.tables --out tables
+
+# WAKE-UP SEQUENCER AS KIT CELLS
+rtl: build/rtl/wake.sp
+
+build/rtl/wake.sp: rtl/wake.sv scripts/synth_wake.tcl scripts/wake_netlist.py
+	mkdir -p build/rtl
+	yosys -q -c scripts/synth_wake.tcl > build/rtl/synth.log
+	$(PYTHON) scripts/wake_netlist.py build/rtl/wake.json \
+		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+		--out build/rtl/wake.sp
+
+# MAIN JOB: THE WHOLE MACRO AT THE TYPICAL CORNER
+sim-typ: rtl
+	signoff sim $(CONFIG) sim_typ --corner typ | tee build/sim_typ.log
+	$(PYTHON) -m forhold.plot_sim build/signoff/forhold.sim.sim_typ/spec/sim_typ/typ/record.txt doc/sim_typ.png
+
+# LONGER SWEEPS, RESULTS RECORDED UNDER build/
+corners: rtl
+	mkdir -p build/corners
+	for bench in $(TRANSISTOR_BENCHES); do \
+		for corner in $(CORNERS); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner | tee build/corners/$$bench.$$corner.log; \
+		done; \
+	done
+
+mismatch: rtl
+	mkdir -p build/mismatch
+	for bench in $(SEEDED_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner typ --samples 10 | tee build/mismatch/$$bench.log; \
+	done
+
+# TESTS, SIGN-OFF AND THE OPEN LIST
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: rtl test
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build/rtl build/signoff build/corners build/mismatch

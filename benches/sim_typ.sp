@@ -1,0 +1,56 @@
+sim_typ: whole macro wakes from pd, then samples 201.5625 MHz at four thresholds for 128 clocks
+.include blocks/forhold.sp
+.include build/rtl/wake.sp
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iref 0 ibias 10u
+rref ibias 0 1meg
+cref ibias 0 1p
+
+* CLOCK AND POWER-DOWN THROUGH 50 OHM
+vclk clk_src 0 pulse({vdd} 0 10n 50p 50p 9.95n 20n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} 23.7n {vdd} 23.75n 0)
+rpd pd_src pd 50
+
+* TONE: 4 x 50 MHz + 50 MHz / 32, 0.25 VPP
+vsig vin_src 0 sin(0.25 0.125 201.5625meg)
+rsig vin_src vin 50
+
+* THRESHOLD STEPS EVERY 32 CLOCKS, AT RISING EDGES
+vthr vthr_src 0 pwl(0 0.25 940n 0.25 940.05n 0.18 1580n 0.18 1580.05n 0.32 2220n 0.32 2220.05n 0.36)
+rthr vthr_src vthr 50
+
+* MACRO AND READ-BACK LOAD
+xdut vin vthr ibias clk pd dout ready vdd 0 forhold
+cdout dout 0 10f
+cready ready 0 10f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(clk) v(vin) v(vthr) v(dout) v(ready) v(xdut.xfront.vh_sig) v(xdut.xfront.vh_thr) v(xdut.xfront.xth_sig.phs_n) v(xdut.xfront.eq) i(vsupply)
+tran 10p 2920n 0 50p
+
+* ACTIVE POWER OVER 124 WHOLE CLOCKS AFTER READY
+meas tran supply_avg avg i(vsupply) from=400n to=2880n
+let p_active_mw = -supply_avg * v(vdd)[0] * 1e3
+echo "p_active_mw = $&p_active_mw"
+
+* RECORD FOR THE DECISION CHECK
+set wr_singlescale
+set wr_vecnames
+let vdd = v(vdd)
+let clk = v(clk)
+let vin = v(vin)
+let vthr = v(vthr)
+let dout = v(dout)
+let ready = v(ready)
+let vh_sig = v(xdut.xfront.vh_sig)
+let vh_thr = v(xdut.xfront.vh_thr)
+let phs = v(xdut.xfront.xth_sig.phs_n)
+let eq_phase = v(xdut.xfront.eq)
+wrdata record.txt vdd clk vin vthr dout ready vh_sig vh_thr phs eq_phase
+.endc
+.end

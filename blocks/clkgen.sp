@@ -1,0 +1,33 @@
+* Sampling-phase generator: a is high while clk is low and the macro is awake.
+* pd forces the track state through a alone (phi, phs and eq high, lat low), whatever clk does.
+.subckt clkgen clk pd phi phs eq lat vdd vss
+
+* INPUT AND POWER-DOWN GATING
+xgate a clk pd vdd vss sg13g2_nor2_2              ; drives only the phs and phi gates
+xgate_inv a_n a vdd vss sg13g2_inv_2              ; drives the slower eq and lat paths
+
+* PHS: LOW FROM A RISING UNTIL ONE DELAY CELL LATER
+xphs_dly phs_d a vdd vss sg13g2_dlygate4sd1_1      ; 0.12 ns typ, 0.19 ns slow_cold (lead's delay-cell run)
+xphs_inv phs_dn phs_d vdd vss sg13g2_inv_1
+xphs_nand phs_n a phs_dn vdd vss sg13g2_nand2_2
+xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; two T/H inputs (45 fF each) and their wire
+
+* PHI: FALLS JUST AFTER PHS, RISES ONLY AFTER LAT HAS FALLEN
+xphi_nor phi_1 a lat vdd vss sg13g2_nor2_2
+xphi_inv phi_2 phi_1 vdd vss sg13g2_inv_2
+xphi_drv phi phi_2 vdd vss sg13g2_inv_8           ; sized with the NOR for a 10 to 25 ps lag behind phs
+
+* EQ: OPENS AFTER PHS HAS RISEN AT THE BOTTOM-PLATE SWITCHES
+xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1      ; 0.17 ns typ, 0.25 ns slow_cold
+* The T/H's own phase drivers add about 80 ps (120 ps slow), so eq waits for phs at the switch gates.
+xeq_buf1 eq_b1 eq_d vdd vss sg13g2_buf_1
+xeq_buf2 eq_b2 eq_b1 vdd vss sg13g2_buf_1
+xeq_drv eq eq_b2 vdd vss sg13g2_buf_2
+
+* LAT: RISES ABOUT 0.6 NS AFTER EQ OPENS, FALLS WITH CLK RISING
+xlat_dly1 lat_d1 a_n vdd vss sg13g2_dlygate4sd3_1  ; 0.36 ns typ, 0.45 ns slow_cold
+xlat_dly2 lat_d2 lat_d1 vdd vss sg13g2_dlygate4sd2_1
+xlat_nor lat_1 a_n lat_d2 vdd vss sg13g2_nor2_2
+xlat_drv lat lat_1 vdd vss sg13g2_buf_4
+
+.ends clkgen

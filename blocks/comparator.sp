@@ -1,0 +1,13 @@
+.include preamp.sp
+.include latch.sp
+
+.subckt comparator inp inn outp outn vbp eq lat vdd vss
+
+xpre inp inn outp outn vbp eq lat vdd vss preamp
+xlat outp outn vss latch
+
+* WIRE ESTIMATE
+xwp outp vss cparasitic c=3f
+xwn outn vss cparasitic c=3f
+
+.ends

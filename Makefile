@@ -5,7 +5,7 @@ TRANSISTOR_BENCHES := th_ac th_tran preamp_dc noise decision offset wakeup wakeu
 SEEDED_BENCHES := offset wakeup_offset
 export TMPDIR := /tmp
 
-.PHONY: all tables rtl sim-typ corners mismatch check test pending clean
+.PHONY: all tables rtl wake-check sim-typ corners mismatch check test pending clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ build/rtl/wake.sp: rtl/wake.sv scripts/synth_wake.tcl scripts/wake_netlist.py
 	$(PYTHON) scripts/wake_netlist.py build/rtl/wake.json \
 		--kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 		--out build/rtl/wake.sp
+
+# SEQUENCER NETLIST AT TRANSISTOR LEVEL
+wake-check: rtl
+	signoff sim $(CONFIG) wake_check --corner typ
 
 # MAIN JOB: THE WHOLE MACRO AT THE TYPICAL CORNER
 sim-typ: rtl

@@ -1,5 +1,4 @@
 wake-up sequencer, synthesised netlist at transistor level
-.include sg13g2_stdcell.spice
 .include build/rtl/wake.sp
 
 * SUPPLIES

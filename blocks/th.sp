@@ -22,8 +22,17 @@ xphs_bp phs_n phs_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=
 * TRANSMISSION GATE
 * The NMOS carries the whole 0.1 to 0.4 V range: 67 ohm at 0.4 V at slow_cold. Fingers of 14 um are used because narrower ones have a higher Vth (40u with ng=8 gave 124 ohm).
 * The PMOS conducts almost nothing below 0.4 V. Its width is set by feedthrough cancellation: 64u holds the pedestal within 36 mV at every corner (56u gave 47 mV at fast_hot).
-xtg_n hold phi_n in vss sg13_lv_nmos w=56u l=0.13u ng=4 as=14.84p ad=10.64p ps=86.12u pd=57.52u
-xtg_p hold phi_p in vdd sg13_lv_pmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+* Each device is four separate fingers, so that their length errors average. The kit draws one
+* length error for an instance however wide it is, and the transmission gate's charge mismatch
+* between the two cells is the largest part of the comparator's offset.
+xtg_n1 hold phi_n in vss sg13_lv_nmos w=14u l=0.13u ng=1 as=3.71p ad=2.66p ps=21.53u pd=14.38u
+xtg_n2 hold phi_n in vss sg13_lv_nmos w=14u l=0.13u ng=1 as=3.71p ad=2.66p ps=21.53u pd=14.38u
+xtg_n3 hold phi_n in vss sg13_lv_nmos w=14u l=0.13u ng=1 as=3.71p ad=2.66p ps=21.53u pd=14.38u
+xtg_n4 hold phi_n in vss sg13_lv_nmos w=14u l=0.13u ng=1 as=3.71p ad=2.66p ps=21.53u pd=14.38u
+xtg_p1 hold phi_p in vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.24p ad=3.04p ps=24.53u pd=16.38u
+xtg_p2 hold phi_p in vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.24p ad=3.04p ps=24.53u pd=16.38u
+xtg_p3 hold phi_p in vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.24p ad=3.04p ps=24.53u pd=16.38u
+xtg_p4 hold phi_p in vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=4.24p ad=3.04p ps=24.53u pd=16.38u
 
 * BOTTOM PLATE
 * xbp is kept small. The charge it releases at phs falling lands partly in the MIM while the TG still

@@ -4,3 +4,48 @@ Each entry is a version that did not work, what caused it and how it was fixed.
 
 ## clkgen: phi fell before phs
 The first cut drove phi through a NOR2_2, two inverters and an INV_8 so that it would trail phs (NAND2 and BUF_4) by about 30 ps. The by-hand run of the clkgen timing deck at typ put phi 3 ps ahead of phs, and 7 ps ahead at slow_cold, because the NOR's falling output and the large final inverter were faster than the NAND path. With phi first, the transmission gate would set the sampling instant, at a time that depends on the input level. We sized the phi path down (NOR2_1, INV_1, INV_4), which puts phi 18 ps behind phs at typ, 26 ps at slow_cold, 27 ps at slow_hot and 13 ps at fast_hot. A version with one more inverter pair lagged by 56 ps at slow_cold, more than the 40 ps that keeps the held value from mixing two instants.
+
+## clkgen: the phases arrived too late for the decision budget
+The second cut of clkgen took lat from two 4-stage delay cells in series (about 0.71 ns at typ). With the real comparator the decision bench gave 2.67 ns at slow_hot and 2.68 ns at slow_cold against 2.5 ns, because the delay cells stretch by 1.4 at the slow corners and the window from eq to lat grew to 0.9 ns. The second delay cell was replaced by a shorter one, which moved lat 0.2 ns earlier at slow_hot, and the decision came to 2.42 ns at slow_hot and 2.47 ns at slow_cold. The margin at slow_cold is small.
+
+## clkgen: eq opened before the bottom plates were grounded
+clkgen was first tuned against capacitive loads only. In the T/H transient with the real cells, the T/H's own phase drivers delayed phs by about 80 ps, so eq opened at the moment phs rose at the bottom-plate switches, and the held values were read while the bottom plates still floated (pedestal 83 mV). Two more buffers now hold eq, which opens 60 ps after phs rises at the switch gates at typ, and the benches read the held values on phs at the switch gate rather than at the pin.
+
+## ngspice control language: comparisons written with < and >
+In `let` and `if` lines of a .control block, `>` and `<` are read as output and input redirection. The first decision bench wrote each bisection result to a file named after the right-hand side and then always took the same branch, so the trip point ran to the edge of the search window. All benches now use gt, lt, ge, le and ne. The vector name eq is an operator too, so the record column for the equaliser phase is called eq_phase.
+
+## th: bottom-plate switch sized for gate matching
+The first T/H had a 56u bottom-plate switch, chosen so that its gate load matched the transmission gate and the phs and phi chains stayed alike. The offset bench with typ mismatch found a trip point of 12 mV in one sample and beyond 20 mV in another. Held values showed that the two T/H cells differed by about 20 mV at equal inputs. The charge that the large switch releases when phs falls lands partly in the MIM while the transmission gate still holds the top plate, and its mismatch between the cells is a pedestal difference. The switch is now 8u with a matching smaller second driver stage, and the same two samples gave trip points of -7.1 and 2.4 mV with a shift across common mode of at most 0.79 mV. clkgen's phi NOR was resized to bring the phs-to-phi gap at the switch gates back to 25 ps at typ.
+
+## th: unbalanced driver chains
+The first T/H drove phi through a 2/4 pin stage and the bottom-plate switch through a chain with an 8u switch as load. The phi chain was about 30 ps slower, so the gap at the switch gates was 77 to 104 ps against 30 ps at the pins. Both chains now start with the same 8/16 pin stage.
+
+## th: pedestal too large with a narrow PMOS
+With a 16u PMOS in the transmission gate the pedestal was -73 to -97 mV at typ, from NMOS feedthrough landing while the bottom plate floats. A PMOS as wide as the NMOS, turned off after it by a third driver stage, brought the pedestal within 36 mV at every corner in the T/H's own bench.
+
+## th: sampling-instant shift with slow drivers
+With 16/32 drivers the T/H bench with ideal phases gave k = 66 ps/V at slow_hot, because most of the hold node is sampled when the transmission gate turns off, at a time that depends on the input level. Doubling the drivers gave 48 ps/V. With the clock generator and the comparator in the loop the T/H transient gives 85 ps/V at typ, which is far above the 35 ps/V budget (see the open list).
+
+## preamp: mixed lengths in the cross pair and the diode loads
+An L=0.13u cross pair beside L=0.5u diode loads carried 4 % of the diode's current density at slow_cold and 55 % at fast_hot, so the cross-to-diode ratio could not be held. Both now use L=0.25u, and the ratio is set by width (0.69 to 0.73 over the corners).
+
+## preamp: low gain with diode and cross pair alone
+NMOS and PMOS gm/ID are alike inside the headroom window, so diode loads and the cross pair alone gave a gain of 2.6 to 3.7. Switched current bleeders that take about 37 of the 49 uA a side raised it to 7.0 to 8.7. Bleeders that stayed on during the latch phase left 15 to 18 uA for the cross pair and a 500 ps regeneration time constant, so their gates are switched off with the diode gates.
+
+## preamp: wide input pair
+A 40u/0.3u pair sat so low in VSG that at 0.1 V input the latch common mode (0.47 to 0.5 V) pushed it into triode, and the outputs never separated by 0.4 V. A 28u/0.3u pair lifts the common source node.
+
+## preamp: tail unit out of saturation at slow_cold
+With the bias unit at 2u/0.5u the tail's VDSsat was about 0.21 V, and at 0.4 V input at slow_cold the tail lost 16 % of its current. The unit is now 8u/0.5u (gm/ID 14 at 10 uA), and the tail is ten such units.
+
+## preamp and sr_latch: minimum-length switches and an unbuffered SR stage
+Minimum-length gate switches and equaliser were nearly off at slow_cold when passing 0.45 V, and the previous decision stayed on the diode gates; they are now L=0.25u. An SR stage that drove the NOR latch directly, fired 0.1 ns after lat, repeated the previous decision at 5 mV because of the state-dependent load; it now has buffers, a NAND latch, a longer clock delay and a 4u input pair.
+
+## wake: binary counter too large, and write_spice unusable
+A binary saturating counter came to 334 transistors. A 4-bit LFSR with a sticky ready and merged clock gates brought it to 268. Yosys's write_spice orders cell pins as Liberty lists them, leaves out the supplies and joins aliases with a voltage source, so the netlist is written from Yosys's JSON in the kit's SPICE pin order by scripts/wake_netlist.py.
+
+## judge: kickback read as tracking
+The first freeze check compared the range of the held node with the range of the input in the hold window. In the first whole-macro run the latch's kickback moved the held nodes by up to 74 mV about 1 ns after the sampling edge, and the check failed every clock although the decisions were right. The check now takes the rms distance between the held node and the moving input, which is large for a held node whatever steps it takes.
+
+## Offset shift across common mode, still open
+Ten seeds at each corner (offset bench, after the bottom-plate switch was reduced) gave a worst shift of 6.75 mV at slow_cold, 5.64 mV at slow_hot, 4.66 mV at fast_hot and 5.00 mV at typ, against 1.5 mV, with an offset spread of about 6 mV rms. In one slow_cold seed the trip point was 13.1 mV at 0.1 V and 6.4 mV at 0.4 V, and switching off the mismatch of both T/H cells (mm_ok=0 on their devices, the draws of the other devices unchanged) brought it to 0.07 mV, so the pedestal difference between the two cells is the cause. The kit draws one length error for each instance however wide it is, so as a second attempt each transmission-gate device was split into four separate fingers. At slow_cold the worst shift fell only to 5.17 mV (4 of 10 seeds over the limit) and the offset spread to 4.3 mV rms. A run with only the T/H drivers' mismatch on gave 2.9 mV of offset, which points at the timing of the two cells' phase drivers as well. The row stays on the open list.

@@ -26,7 +26,7 @@ xload load cmp vdd vdd 0 sg13g2_and2_1
 .control
 set num_threads=1
 save v(cmp) v(vdd)
-let window = 20e-3
+let window = 50e-3
 let offsets = vector(3)
 let index = 0
 
@@ -36,7 +36,7 @@ foreach cm 0.1 0.25 0.4
   let common = $cm
   let low = -window
   let high = window
-  repeat 12
+  repeat 14
     let middle = (low + high) / 2
     let level = common + middle
     alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
@@ -71,7 +71,7 @@ if edge eq 0
   echo "shift_mv = $&shift_mv"
   echo "bow_mv = $&bow_mv"
 else
-  echo "offset: trip point outside +/- 20 mV"
+  echo "offset: trip point outside +/- 50 mV"
 end
 .endc
 .end

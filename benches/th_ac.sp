@@ -1,5 +1,6 @@
 Track-and-hold tracking bandwidth through 50 ohm
 .include blocks/th.sp
+.include blocks/thdrv.sp
 .include blocks/comparator.sp
 .include blocks/bias.sp
 
@@ -18,10 +19,11 @@ rphs phs_source phs 50
 * SIGNAL AND REPLICA
 vsig sig_source 0 dc {level} ac 1
 rsig sig_source vin 50
-xsig vin vh_sig phi phs vdd vss th
+xdrv phi phs phi_n phi_p phs_n vdd vss thdrv
+xsig vin vh_sig phi_n phi_p phs_n vdd vss th
 vthr thr_source 0 dc {level}
 rthr thr_source vthr 50
-xthr vthr vh_thr phi phs vdd vss th
+xthr vthr vh_thr phi_n phi_p phs_n vdd vss th
 
 * COMPARATOR IN TRACK AS THE LOAD, WITH ITS BIAS
 iref 0 ibias 10u

@@ -31,9 +31,9 @@ let common = 0.25
 
 * SETTLED: AWAKE FROM THE OPERATING POINT, ONE SAMPLE AT 1 NS
 * Results leave each run through string variables, so every let below lives in the const plot.
-let low = -20e-3
-let high = 20e-3
-repeat 12
+let low = -50e-3
+let high = 50e-3
+repeat 14
   let middle = (low + high) / 2
   let level = common + middle
   alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
@@ -78,7 +78,7 @@ end
 let at_ready = (low + high) / 2
 
 * A trip point at the edge of either search window was not found.
-let found = (abs(settled) lt 19.8e-3) & (abs(at_ready - settled) lt 2.98e-3)
+let found = (abs(settled) lt 49.5e-3) & (abs(at_ready - settled) lt 2.98e-3)
 if found
   let offset_error_mv = abs(at_ready - settled) * 1e3
   let settled_mv = settled * 1e3

@@ -7,7 +7,7 @@ xgate a clk pd vdd vss sg13g2_nor2_2              ; drives only the phs and phi 
 xgate_inv a_n a vdd vss sg13g2_inv_2              ; drives the slower eq and lat paths
 
 * PHS: LOW FROM A RISING UNTIL ONE DELAY CELL LATER
-xphs_dly phs_d a vdd vss sg13g2_dlygate4sd1_1      ; 0.12 ns typ, 0.19 ns slow_cold (lead's delay-cell run)
+xphs_dly phs_d a vdd vss sg13g2_dlygate4sd1_1      ; 0.12 ns typ, 0.19 ns slow_cold (tables/delaycell_*.csv)
 xphs_inv phs_dn phs_d vdd vss sg13g2_inv_1
 xphs_nand phs_n a phs_dn vdd vss sg13g2_nand2_2
 xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; two T/H inputs (45 fF each) and their wire
@@ -15,17 +15,19 @@ xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; two T/H inputs (45 fF each) 
 * PHI: FALLS JUST AFTER PHS, RISES ONLY AFTER LAT HAS FALLEN
 xphi_nor phi_1 a lat vdd vss sg13g2_nor2_2
 xphi_inv phi_2 phi_1 vdd vss sg13g2_inv_2
-xphi_drv phi phi_2 vdd vss sg13g2_inv_8           ; sized with the NOR for a 10 to 25 ps lag behind phs
+xphi_drv phi phi_2 vdd vss sg13g2_inv_8
+* phi leaves here about 10 ps before phs, and the T/H's lighter phs chain turns that into a lag
+* of 15 to 33 ps at the switch gates over the corners (T/H transient).
 
 * EQ: OPENS AFTER PHS HAS RISEN AT THE BOTTOM-PLATE SWITCHES
-xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1      ; 0.17 ns typ, 0.25 ns slow_cold
+xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1      ; 0.17 ns typ, 0.25 ns slow_cold (tables/delaycell_*.csv)
 * The T/H's own phase drivers add about 80 ps (120 ps slow), so eq waits for phs at the switch gates.
 xeq_buf1 eq_b1 eq_d vdd vss sg13g2_buf_1
 xeq_buf2 eq_b2 eq_b1 vdd vss sg13g2_buf_1
 xeq_drv eq eq_b2 vdd vss sg13g2_buf_2
 
-* LAT: RISES ABOUT 0.6 NS AFTER EQ OPENS, FALLS WITH CLK RISING
-xlat_dly1 lat_d1 a_n vdd vss sg13g2_dlygate4sd3_1  ; 0.36 ns typ, 0.45 ns slow_cold
+* LAT: RISES 0.35 TO 0.55 NS AFTER EQ OPENS, FALLS WITH CLK RISING
+xlat_dly1 lat_d1 a_n vdd vss sg13g2_dlygate4sd3_1  ; 0.36 ns typ, 0.45 ns slow_cold, the decision budget's largest share
 xlat_dly2 lat_d2 lat_d1 vdd vss sg13g2_dlygate4sd2_1
 xlat_nor lat_1 a_n lat_d2 vdd vss sg13g2_nor2_2
 xlat_drv lat lat_1 vdd vss sg13g2_buf_4

@@ -6,16 +6,17 @@
 xbias ibias pd vbp vdd vss bias
 xclkgen clk pd phi phs eq lat vdd vss clkgen
 
-* SIGNAL AND REPLICA TRACK-AND-HOLD
-xth_sig vin vh_sig phi phs vdd vss th
-xth_thr vthr vh_thr phi phs vdd vss th
+* SIGNAL AND REPLICA TRACK-AND-HOLD, ONE SET OF PHASE DRIVERS
+xthdrv phi phs phi_n phi_p phs_n vdd vss thdrv
+xth_sig vin vh_sig phi_n phi_p phs_n vdd vss th
+xth_thr vthr vh_thr phi_n phi_p phs_n vdd vss th
 
 * COMPARATOR AND OUTPUT LATCH
 xcmp vh_sig vh_thr outp outn vbp eq lat vdd vss comparator
 xsr outp outn lat cmp vdd vss sr_latch
 
 * ESTIMATED WIRE LOADS
-* Phase lines run to both T/H cells, about 150 um of Metal2 each; the hold nodes are short and drawn alike.
+* Phase lines run from clkgen to the T/H drivers, about 150 um of Metal2 each; the hold nodes are short and drawn alike.
 xw_phi phi vss cparasitic c=15f
 xw_phs phs vss cparasitic c=15f
 xw_eq eq vss cparasitic c=6f

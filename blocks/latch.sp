@@ -1,10 +1,11 @@
 .subckt latch outp outn vss
 
 * CROSS PAIR
-* 3u/0.25u, the diode loads' length. About 5 uA each in track, the whole 50 uA in
-* latch. Regeneration takes 120 ps a time constant at 0.4 V input (150 ps at
-* slow_hot) but 230 ps at 0.1 V (450 ps at slow_hot), where the pair nears triode.
-xxa outp outn vss vss sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.51p ps=4.36u pd=0.68u
-xxb outn outp vss vss sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.51p ps=4.36u pd=0.68u
+* The diode loads' length and three quarters of their width, for a cross-to-diode ratio near 0.7.
+* About 5 uA each in track, the whole 50 uA at lat. The width keeps VGS at 50 uA low, because
+* latch nodes that rise toward the common source push the input pair into triode at 0.1 V input
+* and stall the regeneration.
+xxa outp outn vss vss sg13_lv_nmos w=9u l=0.25u ng=6 as=3.06p ad=1.53p ps=13.08u pd=2.04u
+xxb outn outp vss vss sg13_lv_nmos w=9u l=0.25u ng=6 as=3.06p ad=1.53p ps=13.08u pd=2.04u
 
 .ends

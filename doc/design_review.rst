@@ -21,23 +21,23 @@ Findings of the first review
    * - The preamplifier remembered the previous decision, and the pair's Cgd wrote it back into the hold node.
      - high
      - Equaliser across the preamplifier outputs, closed in track and opened after the bottom plates are grounded again.
-     - decision at every corner, opposite full-scale input first: 1.42 ns typ, 2.47 ns slow_cold, 2.43 ns slow_hot, 1.05 ns fast_hot. sim_typ: 0 errors in 127 judged decisions.
+     - decision at every corner, opposite full-scale input first: 1.42 ns typ, 2.37 ns slow_cold, 2.28 ns slow_hot, 1.05 ns fast_hot. sim_typ: 0 errors in 127 judged decisions.
    * - The SR latch read the latch nodes as logic levels, and at fast_hot with 0.1 V in both set and reset were asserted.
      - high
      - A lat-clocked PMOS-input sense stage, precharged while lat is low, compares the two latch nodes with each other and feeds a NAND latch.
      - decision at held common mode 0.1 and 0.4 V at every corner (met), main at fast_hot: 0 errors in 33 judged decisions.
    * - A series switch on the diode loads made the load negative and the preamplifier latched in track.
      - high
-     - The diode loads' gates are switched (to the drain in track, to vss at lat) and their current path has no switch. Cross-to-diode gm ratio 0.69 to 0.73.
+     - The diode loads' gates are switched (to the drain in track, to vss at lat) and their current path has no switch. Cross-to-diode gm ratio 0.65 to 0.72.
      - preamp_dc hysteresis at every corner: below 2e-8 mV. The run with mismatch seeds at slow_cold was not made.
    * - The offset's bow across common mode was missing from the SFDR budget.
      - high
      - Bow budgeted at 0.5 mV for the worst seed.
-     - offset prints bow_mv beside shift_mv: worst bow 1.08 mV at slow_cold and 1.72 mV at fast_hot over ten seeds, so the budget is not met (recorded runs before the T/H fingers were split).
+     - offset prints bow_mv beside shift_mv. With separate drivers in each T/H cell the worst bow over ten seeds was 1.08 mV at slow_cold and 1.72 mV at fast_hot. With one driver chain for both cells it is 0.13 mV at slow_cold.
    * - Regeneration was slower than budgeted with a cross pair sized like the diode loads.
      - high
-     - A cross pair separate from the diode loads, and switched bleeders that leave the whole tail current to the cross pair at lat.
-     - decision met at every corner, but the regeneration time constant is 230 ps at 0.1 V input at typ (comparator block runs), over the 100 ps aim, and slow_cold has 30 ps of margin.
+     - A cross pair separate from the diode loads, and switched bleeders that leave the whole tail current to the cross pair at lat. Loads and cross pair three times wider than their current needs, so that the latch nodes stay below the pair's common source at 0.1 V input.
+     - decision met at every corner with 0.13 ns of margin at slow_cold. The regeneration time constant is still over the 100 ps aim at 0.1 V input.
    * - A fitted aperture delay could hide a swapped sampling edge or a one-clock slip.
      - medium
      - Decision n is judged against the held difference of sample n read from the hold nodes, and a hold node that follows its input more than 1 ns after a falling clk edge fails the run.
@@ -74,6 +74,18 @@ Cases of the second reading
      - medium
      - pd forces lat low, eq and phi and phs high through clkgen's input gate, whatever clk does; the SR stage is precharged and the preamplifier's outputs are held by its diode loads.
      - pd measures from an operating point with pd high (1.12 uA at fast_hot) and from an active run (1.25 uA); the row takes the worse.
+
+Change after the first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - With a phase-driver chain inside each T/H cell, the two chains' mismatch moved the two cells' switch edges apart. The offset bench with ten seeds gave 4 to 9 mV rms of offset and a shift across common mode of up to 6.75 mV against 1.5 mV.
+     - high
+     - One driver chain of twice the width (thdrv) drives the switch gates of both cells. This changes the plan, which put the drivers inside th. The change was checked by the benches listed here and has not been through an independent review.
+     - offset at slow_cold, ten seeds: worst shift 0.70 mV, offset 1.5 mV rms; th_tran gap and loss unchanged (24 ps, 1.45 dB at typ).
 
 Deviation in the decision bench
 -------------------------------

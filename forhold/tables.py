@@ -150,6 +150,40 @@ def delay_rows(corner, folder):
     return rows
 
 
+# KIT DELAY CELLS
+DELAY_CELLS = ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"]
+DELAY_CELL_LOAD_FF = 5
+
+
+def delay_cell_rows(corner, folder):
+    vdd = CORNERS[corner][3]
+    cells = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    lines = [f"delay cells {corner}", header(corner), f".include {cells}", "vdd vdd 0 {vdd}",
+             "vin in 0 pulse(0 {vdd} 0.2n 50p 50p 2n 4n)"]
+    for index, cell in enumerate(DELAY_CELLS):
+        lines += [f"x{index} o{index} in vdd 0 {cell}", f"c{index} o{index} 0 {DELAY_CELL_LOAD_FF}f"]
+    lines += [".control", "set num_threads=1", "tran 1p 4.2n"]
+    for index, _ in enumerate(DELAY_CELLS):
+        lines += [
+            f"meas tran tr_{index} trig v(in) val={vdd / 2} rise=1 targ v(o{index}) val={vdd / 2} rise=1",
+            f"meas tran tf_{index} trig v(in) val={vdd / 2} fall=1 targ v(o{index}) val={vdd / 2} fall=1",
+        ]
+    lines += [".endc", ".end", ""]
+    output = run_ngspice("\n".join(lines), folder)
+    measured = {}
+    for line in output.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0][:3] in ("tr_", "tf_"):
+            measured[parts[0].lower()] = float(parts[2])
+    rows = []
+    for index, cell in enumerate(DELAY_CELLS):
+        keys = [f"tr_{index}", f"tf_{index}"]
+        if any(key not in measured for key in keys):
+            raise RuntimeError(f"delay measure missing for {cell} at {corner}")
+        rows.append([cell, DELAY_CELL_LOAD_FF, round(measured[keys[0]] * 1e12, 1), round(measured[keys[1]] * 1e12, 1)])
+    return rows
+
+
 def write_table(path, generator_note, columns, rows):
     with open(path, "w", newline="") as stream:
         stream.write(f"# {generator_note}\n")
@@ -175,6 +209,8 @@ def main():
             write_table(out / f"delay_{corner}.csv", f"{note}; inverter l=0.13u, wp=2 wn, 50 ps input edge, delay and 20-80 edge in ps",
                         ["wn_um", "wp_um", "load_ff", "t_fall_ps", "t_rise_ps", "edge_fall_ps", "edge_rise_ps"],
                         delay_rows(corner, folder))
+            write_table(out / f"delaycell_{corner}.csv", f"{note}; kit delay cells, 50 ps input edge, delay in ps",
+                        ["cell", "load_ff", "t_rise_ps", "t_fall_ps"], delay_cell_rows(corner, folder))
         print(f"tables written for {corner}")
 
 

@@ -4,9 +4,10 @@ Forhold is a hard macro for IHP SG13G2 that gives a product chip's built-in self
 
 ```
  vin  --50R--> [ th (signal)  ] --vh_sig--+
-                                          +--> [ comparator: preamp + latch ] --> [ sr_latch ] --cmp--> [ wake ] --> dout, ready
+                     ^                    +--> [ comparator: preamp + latch ] --> [ sr_latch ] --cmp--> [ wake ] --> dout, ready
  vthr --50R--> [ th (replica) ] --vh_thr--+        ^ vbp, eq              ^ lat          ^ lat             ^ clk, pd
- clk, pd ----> [ clkgen ] --phs, phi--> both th   [ bias ] <-- ibias 10 uA, pd
+                     ^ phi_n, phi_p, phs_n (one driver for both cells)
+ clk, pd ----> [ clkgen ] --phs, phi--> [ thdrv ]  [ bias ] <-- ibias 10 uA, pd
 ```
 
 ## Results
@@ -46,10 +47,10 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 | phs falls at the bottom-plate switches (sampling instant) | 0.34 ns | 0.51 ns | 0.23 ns |
 | phi falls at the transmission gates | +25 ps | +33 ps | +15 ps |
 | eq opens | 0.51 ns | 0.80 ns | 0.37 ns |
-| lat rises | about 0.86 ns | about 1.2 ns | about 0.64 ns |
-| cmp valid (decision bench, 1 mV overdrive) | 1.42 ns | 2.47 ns | 1.05 ns |
+| lat rises | 0.86 ns | 1.21 ns | 0.64 ns |
+| cmp valid (decision bench, 1 mV overdrive) | 1.42 ns | 2.37 ns | 1.05 ns |
 
-Times are from clk falling at the pin, read from the T/H transient and the decision bench of this session (signoff sim, schematic). In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level.
+Times are from clk falling at the pin, read from the T/H transient and the decision bench (signoff sim, schematic, the runs that doc/design_review.rst names); lat at typ and fast_hot is from clkgen alone on capacitive loads. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level.
 
 ## Layout of the repository
 

@@ -47,5 +47,10 @@ A binary saturating counter came to 334 transistors. A 4-bit LFSR with a sticky 
 ## judge: kickback read as tracking
 The first freeze check compared the range of the held node with the range of the input in the hold window. In the first whole-macro run the latch's kickback moved the held nodes by up to 74 mV about 1 ns after the sampling edge, and the check failed every clock although the decisions were right. The check now takes the rms distance between the held node and the moving input, which is large for a held node whatever steps it takes.
 
-## Offset shift across common mode, still open
-Ten seeds at each corner (offset bench, after the bottom-plate switch was reduced) gave a worst shift of 6.75 mV at slow_cold, 5.64 mV at slow_hot, 4.66 mV at fast_hot and 5.00 mV at typ, against 1.5 mV, with an offset spread of about 6 mV rms. In one slow_cold seed the trip point was 13.1 mV at 0.1 V and 6.4 mV at 0.4 V, and switching off the mismatch of both T/H cells (mm_ok=0 on their devices, the draws of the other devices unchanged) brought it to 0.07 mV, so the pedestal difference between the two cells is the cause. The kit draws one length error for each instance however wide it is, so as a second attempt each transmission-gate device was split into four separate fingers. At slow_cold the worst shift fell only to 5.17 mV (4 of 10 seeds over the limit) and the offset spread to 4.3 mV rms. A run with only the T/H drivers' mismatch on gave 2.9 mV of offset, which points at the timing of the two cells' phase drivers as well. The row stays on the open list.
+## Offset shift across common mode from the T/H phase drivers
+Ten seeds at each corner (offset bench, after the bottom-plate switch was reduced) gave a worst shift of 6.75 mV at slow_cold, 5.64 mV at slow_hot, 4.66 mV at fast_hot and 5.00 mV at typ, against 1.5 mV, with an offset spread of about 6 mV rms. In one slow_cold seed the trip point was 13.1 mV at 0.1 V and 6.4 mV at 0.4 V, and switching off the mismatch of both T/H cells (mm_ok=0 on their devices) brought it to 0.07 mV, so the difference between the two cells was the cause.
+- First attempt: each transmission-gate device was split into four separate fingers, because the kit draws one length error for an instance however wide it is. At slow_cold the worst shift fell only to 5.17 mV and the offset spread to 4.3 mV rms.
+- Second attempt: a run with only the T/H drivers' mismatch switched on gave 2.9 mV of offset. Each cell had its own phase drivers, and their mismatch moved the two cells' switch edges apart, which changes how the switch charge divides. One driver chain (blocks/thdrv.sp, twice the width) now drives both cells' switch gates. Ten seeds at slow_cold gave a worst shift of 0.70 mV, a worst bow of 0.13 mV and an offset spread of 1.5 mV rms.
+
+## Comparator: decision at slow_cold after the T/H changes
+After the T/H changes, CI's sign-off run gave 2.70 ns at slow_cold and 2.51 ns at slow_hot in the decision bench. Probing one case showed the cause. At 0.1 V input the latch nodes rose to 0.58 to 0.69 V after lat, within 0.1 V of the pair's common source (0.66 to 0.70 V). The input pair went into triode and the difference grew only from 3 mV to 25 mV in 0.4 ns. Firing the SR stage later, or widening its input pair, did not help. Widening the diode loads and the cross pair three times (same ratio, so the same track-mode loop gain) kept the latch nodes about 60 mV lower, and the decision came to 2.37 ns at slow_cold and 2.28 ns at slow_hot. The wider loads run at a lower current density and cut the preamplifier gain to 6.4 at typ, so the bleeders were raised from 7u to 8u (40 of the 50 uA a side), which restored 8.8 at typ (5.8 at fast_hot, 12.2 at slow_cold).

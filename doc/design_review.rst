@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. The first table keeps their nine findings, the second the cases of a second reading of the plan. Figures are from single-bench runs of this session (``signoff sim``, schematic, one corner at a time) unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it. The first table keeps their nine findings, the second the cases of a second reading of the plan. Figures are from the CI run of commit 78c1c3b on a clean clone (``signoff run``, schematic) unless a row names another run; figures of earlier versions are from single-bench runs (``signoff sim``).
 
 Findings of the first review
 ----------------------------
@@ -17,15 +17,15 @@ Findings of the first review
    * - The sampling-instant budget could not close: RC lag and a level-dependent gate edge gave about 60 ps/V, a second harmonic near -46.5 dBc.
      - high
      - Bottom-plate switch in each T/H, transmission-gate NMOS sized for 67 ohm at 0.4 V at slow_cold.
-     - th_tran prints k at every corner: 85 ps/V at typ, 135 at slow_cold, 118 at slow_hot, 65 at fast_hot. Still open: the hold node is about 300 fF in track, not 130 fF, and the switch's on-resistance triples across the input range at 1.08 V. Listed in signoff/pending; sfdr_200 is not built.
+     - th_tran prints k at every corner: 83 ps/V at typ, 126 at slow_cold, 115 at slow_hot, 63 at fast_hot. Still open: the hold node is about 300 fF in track, not 130 fF, and the switch's on-resistance triples across the input range at 1.08 V. Listed in signoff/pending; sfdr_200 is not built.
    * - The preamplifier remembered the previous decision, and the pair's Cgd wrote it back into the hold node.
      - high
      - Equaliser across the preamplifier outputs, closed in track and opened after the bottom plates are grounded again.
-     - decision at every corner, opposite full-scale input first: 1.42 ns typ, 2.37 ns slow_cold, 2.28 ns slow_hot, 1.05 ns fast_hot. sim_typ: 0 errors in 127 judged decisions.
+     - decision at every corner, opposite full-scale input first: worst 2.37 ns at slow_cold. sim_typ: 0 errors in 130 judged decisions.
    * - The SR latch read the latch nodes as logic levels, and at fast_hot with 0.1 V in both set and reset were asserted.
      - high
      - A lat-clocked PMOS-input sense stage, precharged while lat is low, compares the two latch nodes with each other and feeds a NAND latch.
-     - decision at held common mode 0.1 and 0.4 V at every corner (met), main at fast_hot: 0 errors in 33 judged decisions.
+     - decision at held common mode 0.1 and 0.4 V at every corner (met), main at every corner: 0 errors (33 to 35 judged decisions).
    * - A series switch on the diode loads made the load negative and the preamplifier latched in track.
      - high
      - The diode loads' gates are switched (to the drain in track, to vss at lat) and their current path has no switch. Cross-to-diode gm ratio 0.65 to 0.72.
@@ -45,7 +45,7 @@ Findings of the first review
    * - Power-down current was specified with clk stopped, while the test clock may run in mission mode.
      - low
      - clk is gated by pd at the clkgen input and in the sequencer; the pd bench takes clk running for the row and prints clk stopped beside it.
-     - pd at fast_hot: 1.25 uA running, 0.99 uA stopped, against the 1 uA stretch row. Listed as unmet.
+     - pd at fast_hot: 1.27 uA running, 0.98 uA stopped, against the 1 uA stretch row. Listed as unmet.
    * - The CPU plan had no line for the model bench.
      - medium
      - The model is to take offsets from preamplifier sweeps rather than bisection.
@@ -65,15 +65,15 @@ Cases of the second reading
    * - The part of the hold node that is not the MIM follows the input until phi falls, so the held value mixes two instants and the sampled bandwidth can fall below 2.5 GHz while th_ac passes.
      - high
      - clkgen and the T/H's drivers keep the phs-to-phi gap at the switch gates at 15 to 35 ps over the corners.
-     - A project row, hold_loss_2g5, from th_tran at every corner (at most 3 dB): 1.21 dB typ, 1.53 dB slow_cold, 1.63 dB slow_hot, 0.94 dB fast_hot.
+     - A project row, hold_loss_2g5, from th_tran at every corner (at most 3 dB): 1.45 dB typ, 1.76 dB slow_cold, 1.88 dB slow_hot, 1.19 dB fast_hot, with a gap of 14 to 35 ps.
    * - The noise estimate used the settled preamplifier, while the latch fires after 0.35 to 0.55 ns, which understates the noise about twofold.
      - high
      - The noise bench weights the input-referred density with the response of the eq-to-lat window, whose length it measures from clkgen at the same corner, before adding kT/C.
-     - noise: 0.504 mV at typ and 0.477 mV at slow_hot, both at 85 C (the settled estimate alone would be 0.22 mV for the preamplifier).
+     - noise: 0.51 mV at typ and 0.48 mV at slow_hot, both at 85 C (the settled estimate alone would be 0.22 mV for the preamplifier).
    * - With clk gated low in power-down the phases would sit in the decision state, leaving dynamic nodes floating.
      - medium
      - pd forces lat low, eq and phi and phs high through clkgen's input gate, whatever clk does; the SR stage is precharged and the preamplifier's outputs are held by its diode loads.
-     - pd measures from an operating point with pd high (1.12 uA at fast_hot) and from an active run (1.25 uA); the row takes the worse.
+     - pd measures from an operating point with pd high (1.12 uA at fast_hot) and from an active run (1.27 uA); the row takes the worse.
 
 Change after the first cut
 --------------------------
@@ -85,7 +85,7 @@ Change after the first cut
    * - With a phase-driver chain inside each T/H cell, the two chains' mismatch moved the two cells' switch edges apart. The offset bench with ten seeds gave 4 to 9 mV rms of offset and a shift across common mode of up to 6.75 mV against 1.5 mV.
      - high
      - One driver chain of twice the width (thdrv) drives the switch gates of both cells. This changes the plan, which put the drivers inside th. The change was checked by the benches listed here and has not been through an independent review.
-     - offset at slow_cold, ten seeds: worst shift 0.70 mV, offset 1.5 mV rms; th_tran gap and loss unchanged (24 ps, 1.45 dB at typ).
+     - offset over ten seeds at every corner: worst shift 1.46 mV at fast_hot (0.70 mV at slow_cold); th_tran gap 24 ps and loss 1.45 dB at typ.
 
 Deviation in the decision bench
 -------------------------------

@@ -12,7 +12,32 @@ Forhold is a hard macro for IHP SG13G2 that gives a product chip's built-in self
 
 ## Results
 
-RESULTS_TABLE
+Figures are from CI's run of commit 78c1c3b on a clean clone (`bash .ci/run`, `signoff run signoff/forhold.toml`), every one on the schematic: no layout has been drawn or extracted yet. The verdict of that run was SIGNOFF OPEN, with 13 of 20 rows met and the rest on the open list. CI took 1047 s on 8 cores.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| sim-typ errors (128 clocks, 201.5625 MHz, four thresholds) | 0 | 0 of 130 judged | typ | met |
+| sim-typ decisions | at least 128 | 132 | typ | met |
+| whole-macro errors from pd falling | 0 | 0 at every corner (33 to 35 judged) | all | met |
+| whole-macro decisions after ready | at least 32 | 36 | all | met |
+| T/H bandwidth through 50 ohm | at least 2.5 GHz | 4.81 GHz | slow_cold | met |
+| decision at 1 mV after a full-scale opposite input | at most 2.5 ns | 2.37 ns | slow_cold | met |
+| offset shift over 0.1 to 0.4 V, ten seeds | at most 1.5 mV | 1.46 mV | fast_hot | met |
+| input-referred noise at 85 C (estimate from .noise and kT/C) | at most 0.6 mV | 0.51 mV | typ | met |
+| preamplifier hysteresis | at most 0.1 mV | 1.2e-8 mV | fast_hot | met |
+| ready after pd falls | at most 300 ns | 246.8 ns | slow_cold | met |
+| offset at the first decision after ready, four seeds | within 1 mV | 0.23 mV | fast_hot | met |
+| active power at 50 MHz | at most 1.2 mW | 0.29 mW | typ | met |
+| held amplitude loss at 2.5 GHz (project row) | at most 3 dB | 1.88 dB | slow_hot | met |
+| power-down current, clk running (stretch) | at most 1 uA | 1.27 uA | fast_hot | missed |
+| SFDR near 200 MHz (model) | at least 48 dB | | | not built |
+| SFDR near 20 MHz (model, stretch) | at least 58 dB | | | not built |
+| model against transistors | within 1 mV | | | not built |
+| logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | | | not built |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes (100 fF each, an estimate until the cells are drawn).
+
+Two design figures without a row are worth knowing. The T/H's sampling instant moves with the input level by k = 83 ps/V at typ and 126 ps/V at slow_cold (th_tran), far above the 35 ps/V that the SFDR budget near 200 MHz allows. The preamplifier's gain is 5.8 to 12.2 over the corners (preamp_dc). Both are on the open list or in doc/design_review.rst.
 
 ## Getting started
 
@@ -44,13 +69,13 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 
 | Event | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| phs falls at the bottom-plate switches (sampling instant) | 0.34 ns | 0.51 ns | 0.23 ns |
-| phi falls at the transmission gates | +25 ps | +33 ps | +15 ps |
-| eq opens | 0.51 ns | 0.80 ns | 0.37 ns |
+| phs falls at the bottom-plate switches (sampling instant) | 0.32 ns | 0.50 ns | 0.22 ns |
+| phi falls at the transmission gates | +24 ps | +32 ps | +14 ps |
+| eq opens | 0.52 ns | 0.80 ns | 0.38 ns |
 | lat rises | 0.86 ns | 1.21 ns | 0.64 ns |
-| cmp valid (decision bench, 1 mV overdrive) | 1.42 ns | 2.37 ns | 1.05 ns |
+| cmp valid (decision bench, 1 mV overdrive) | 1.42 ns | 2.37 ns | 1.06 ns |
 
-Times are from clk falling at the pin, read from the T/H transient and the decision bench (signoff sim, schematic, the runs that doc/design_review.rst names); lat at typ and fast_hot is from clkgen alone on capacitive loads. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level.
+Times are from clk falling at the pin, read from the T/H transient and the decision bench of the same CI run; lat at typ and fast_hot is from clkgen alone on capacitive loads. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level.
 
 ## Layout of the repository
 

@@ -58,6 +58,16 @@ def run_ngspice(deck, folder):
     return result.stdout
 
 
+def measures(output, prefixes):
+    """Values of ngspice's meas lines whose names start with one of the prefixes."""
+    measured = {}
+    for line in output.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower().startswith(prefixes):
+            measured[parts[0].lower()] = float(parts[2])
+    return measured
+
+
 def read_wrdata(path, names):
     """wrdata writes a scale column before every vector; keep the first scale and the vectors."""
     data = np.loadtxt(path, ndmin=2)
@@ -134,12 +144,7 @@ def delay_rows(corner, folder):
             f"meas tran er_{name} trig v(o{name}) val={0.2 * vdd} rise=1 targ v(o{name}) val={0.8 * vdd} rise=1",
         ]
     lines += [".endc", ".end", ""]
-    output = run_ngspice("\n".join(lines), folder)
-    measured = {}
-    for line in output.splitlines():
-        parts = line.replace("=", " = ").split()
-        if len(parts) >= 3 and parts[1] == "=" and parts[0][:3] in ("tf_", "tr_", "ef_", "er_"):
-            measured[parts[0].lower()] = float(parts[2])
+    measured = measures(run_ngspice("\n".join(lines), folder), ("tf_", "tr_", "ef_", "er_"))
     rows = []
     for wn, wp, load, name in cases:
         keys = [f"{kind}_{name}".lower() for kind in ("tf", "tr", "ef", "er")]
@@ -169,12 +174,7 @@ def delay_cell_rows(corner, folder):
             f"meas tran tf_{index} trig v(in) val={vdd / 2} fall=1 targ v(o{index}) val={vdd / 2} fall=1",
         ]
     lines += [".endc", ".end", ""]
-    output = run_ngspice("\n".join(lines), folder)
-    measured = {}
-    for line in output.splitlines():
-        parts = line.replace("=", " = ").split()
-        if len(parts) >= 3 and parts[1] == "=" and parts[0][:3] in ("tr_", "tf_"):
-            measured[parts[0].lower()] = float(parts[2])
+    measured = measures(run_ngspice("\n".join(lines), folder), ("tr_", "tf_"))
     rows = []
     for index, cell in enumerate(DELAY_CELLS):
         keys = [f"tr_{index}", f"tf_{index}"]

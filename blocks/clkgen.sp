@@ -10,18 +10,18 @@ xgate_inv a_n a vdd vss sg13g2_inv_2              ; drives the slower eq and lat
 xphs_dly phs_d a vdd vss sg13g2_dlygate4sd1_1      ; 0.12 ns typ, 0.19 ns slow_cold (tables/delaycell_*.csv)
 xphs_inv phs_dn phs_d vdd vss sg13g2_inv_1
 xphs_nand phs_n a phs_dn vdd vss sg13g2_nand2_2
-xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; two T/H inputs (45 fF each) and their wire
+xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; thdrv's input (about 90 fF) and its wire
 
 * PHI: FALLS JUST AFTER PHS, RISES ONLY AFTER LAT HAS FALLEN
 xphi_nor phi_1 a lat vdd vss sg13g2_nor2_2
 xphi_inv phi_2 phi_1 vdd vss sg13g2_inv_2
 xphi_drv phi phi_2 vdd vss sg13g2_inv_8
-* phi leaves here about 10 ps before phs, and the T/H's lighter phs chain turns that into a lag
-* of 15 to 33 ps at the switch gates over the corners (T/H transient).
+* phi leaves here about 10 ps before phs, and thdrv's lighter phs chain turns that into a lag
+* of 14 to 35 ps at the switch gates over the corners (T/H transient).
 
 * EQ: OPENS AFTER PHS HAS RISEN AT THE BOTTOM-PLATE SWITCHES
 xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1      ; 0.17 ns typ, 0.25 ns slow_cold (tables/delaycell_*.csv)
-* The T/H's own phase drivers add about 80 ps (120 ps slow), so eq waits for phs at the switch gates.
+* thdrv adds about 80 ps (120 ps slow) to phs, so eq waits for phs at the switch gates.
 xeq_buf1 eq_b1 eq_d vdd vss sg13g2_buf_1
 xeq_buf2 eq_b2 eq_b1 vdd vss sg13g2_buf_1
 xeq_drv eq eq_b2 vdd vss sg13g2_buf_2

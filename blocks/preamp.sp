@@ -17,11 +17,11 @@ xpb outp inn cs cs sg13_lv_pmos w=28u l=0.3u ng=8 as=5.95p ad=4.76p ps=10.4u pd=
 
 * DIODE LOADS WITH SWITCHED GATES
 * The loads use the cross pair's length, so the cross-to-diode ratio is set by width
-* and holds at 0.69 to 0.73 over the corners. An L=0.13u NMOS carries 4 % of the
+* and holds at 0.65 to 0.72 over the corners. An L=0.13u NMOS carries 4 % of the
 * current of an L=0.5u one at the same VGS at slow_cold but 55 % at fast_hot, so mixed
 * lengths would let the ratio move tenfold. Loads and cross pair are three times the width their
 * currents need, so that the latch nodes stay low enough at lat to keep the pair saturated at 0.1 V
-* input (2.70 ns became 2.27 ns at slow_cold in the decision bench).
+* input (2.70 ns became 2.37 ns at slow_cold in CI's decision run).
 xda outp ga vss vss sg13_lv_nmos w=12u l=0.25u ng=6 as=4.08p ad=2.04p ps=16.08u pd=2.04u
 xdb outn gb vss vss sg13_lv_nmos w=12u l=0.25u ng=6 as=4.08p ad=2.04p ps=16.08u pd=2.04u
 * L=0.25u gate switches, because a minimum-length NMOS is nearly off at slow_cold when

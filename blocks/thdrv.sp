@@ -1,12 +1,12 @@
 * Phase drivers shared by the signal and the replica T/H, so that both cells' switches see the same
 * edges. With a driver chain in each cell, the two chains' mismatch moved the edges apart and gave
-* offsets of 4 to 9 mV rms at slow_cold; one chain for both brought ten seeds within 2.4 mV.
+* offsets of 4 to 9 mV rms at slow_cold; with one chain for both the spread is 1.5 mV rms there.
 .subckt thdrv phi phs phi_n phi_p phs_n vdd vss
 
 * PHI DRIVERS
-* phi_n is the 4/8 inverter of tables/delay_slow_cold.csv scaled 16 times, into both TG NMOS and the
-* phi_p stage (about 150 fF), for about 12 ps 20-80 at the gates. A sharp TG edge matters because
-* most of the hold node is sampled when the TG turns off, not by the MIM.
+* Every stage is twice the per-cell chain it replaces (the 4/8 inverter of tables/delay_slow_cold.csv
+* scaled 8 times, about 12 ps 20-80 at one cell's gates), for twice the load. A sharp TG edge matters
+* because most of the hold node is sampled when the TG turns off, not by the MIM.
 * phi_p turns the PMOS off after the NMOS, so the PMOS gate step lands on the isolated hold node and
 * offsets the NMOS feedthrough.
 xphi_an phi_b phi vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u

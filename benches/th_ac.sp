@@ -21,7 +21,10 @@ rphs phs_source phs 50
 * SIGNAL: DC LEVEL AND ELEVEN TONES IN SERIES, THROUGH 50 OHM
 * Every tone is a whole number of cycles in the 4 ns window. The phases are spread so that the
 * peaks do not line up.
-vlevel s0 0 {level}
+* The operating point is always taken at 0.25 V; both levels move to their target in the first
+* 0.1 ns, while the sampler still holds. At slow_cold, with the comparator from its schematic,
+* ngspice found no operating point at 0.4 V (Design failures, 'th_ac: operating point at 0.4 V').
+vlevel s0 0 pwl(0 0.25 0.1n {level})
 vtone1 s1 s0 sin(0 {a1*scale} 0.25g 0 0 0)
 vtone2 s2 s1 sin(0 {a2*scale} 1g 0 0 40)
 vtone3 s3 s2 sin(0 {a3*scale} 2g 0 0 160)
@@ -34,7 +37,7 @@ vtone9 s9 s8 sin(0 {a9*scale} 8g 0 0 280)
 vtone10 s10 s9 sin(0 {a10*scale} 10g 0 0 40)
 vtone11 sig_source s10 sin(0 {a11*scale} 12g 0 0 160)
 rsig sig_source vin 50
-vthr thr_source 0 {level}
+vthr thr_source 0 pwl(0 0.25 0.1n {level})
 rthr thr_source vthr 50
 xsampler vin vthr vh_sig vh_thr phi phs vss vdd vss sampler
 
@@ -54,9 +57,10 @@ xw_vin vin vss cparasitic c=20f
 xw_vthr vthr vss cparasitic c=20f
 xw_vbp vbp vss cparasitic c=5f
 
-* The extracted netlists' operating point at slow_cold fails to converge without rshunt. Its
-* 1e12 ohm from every node carries 1 pA at 1 V, which moves a held node by 0.1 uV in 10 ns.
-.option method=gear reltol=1e-4 rshunt=1e12
+* The extracted netlists' operating point at slow_cold fails to converge without rshunt, and with
+* 1e12 ohm it still failed for a sampler whose boost capacitor floats in hold. 1e10 ohm from every
+* node carries 100 pA at 1 V, which moves a 100 fF node by 10 uV in the 6.5 ns run.
+.option method=gear reltol=1e-4 rshunt=1e10
 
 .control
 set num_threads=1

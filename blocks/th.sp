@@ -22,9 +22,14 @@ xrest hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * HOLD CAPACITOR AND BOTTOM PLATE
 * 123 fF nominal, 111 fF at cap_bcs. At 150 fF the 2.5 GHz loss reached 2.7 dB at slow_hot.
 xmim hold bottom cap_cmim w=9u l=9u
-* 16u, because the bottom plate switch is in series with the MIM in track. At 8u it cost 5 % of
-* the bandwidth at slow_hot.
-xbp bottom phs_n vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* 8u. The bottom plate floats while the top switch opens, and the drain junction of a wider switch
+* holds it more firmly, so more of the top switch's charge stays on the hold node. The mismatch of
+* that charge between signal and replica changes with the input level; at slow_cold 16u left the
+* held difference 1.2 mV apart from 0.1 to 0.4 V on the worst mismatch seed, and offset_shift missed.
+* In track the switch is in series with the MIM, and 8u costs about 5 % of the bandwidth.
+* The common-mode pedestal rises with it (about 50 mV at slow_cold, 20 mV with 16u); the replica
+* carries the same pedestal, so it cancels at the trip point.
+xbp bottom phs_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * BOOST CAPACITOR
 * Its bottom plate is on base, which the input drives, so that plate's parasitic does not divide

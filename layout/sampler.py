@@ -14,7 +14,7 @@ TH = {
     "xdummy_a": ("nmos", 6, 0.13, 2, "hold off hold"),
     "xdummy_b": ("nmos", 2, 0.13, 1, "hold off_late hold"),
     "xrest": ("nmos", 0.5, 0.13, 1, "hold pd vss"),
-    "xbp": ("nmos", 16, 0.13, 4, "bottom phs_n vss"),
+    "xbp": ("nmos", 8, 0.13, 4, "bottom phs_n vss"),
     "xcharge": ("pmos", 2, 0.13, 1, "top boost vdd"),
     "xlink": ("pmos", 4, 0.13, 1, "boost link top"),
     "xinput": ("nmos", 0.5, 0.13, 1, "base boost in"),

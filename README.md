@@ -1,43 +1,59 @@
 # Forhold
 
-Forhold is a hard macro for IHP SG13G2 that gives a product chip's built-in self-test at least 2.5 GHz of tracking bandwidth behind a 50 MHz clock. It is the front end of an undersampling waveform digitiser: a CMOS transmission-gate track-and-hold samples the signal, an identical replica samples the test controller's DC threshold, and a preamplified regenerative comparator decides which held value is larger. Because the two held values carry the same pedestal and the same switch nonlinearity, these cancel at the decision point. A coherent tone and an 8-bit threshold sweep run by the controller rebuild the waveform point by point. Every device is a 1.2 V sg13_lv MOS, a cap_cmim or a kit standard cell.
+Forhold is a hard macro for IHP SG13G2 that gives a product chip's built-in self-test at least 2.5 GHz of tracking bandwidth behind a 50 MHz clock. It is the front end of an undersampling waveform digitiser. A track-and-hold with a bootstrapped NMOS switch samples the signal, an identical replica samples the test controller's DC threshold, and a preamplified regenerative comparator decides which held value is larger. Because the two held values carry the same pedestal and the same switch nonlinearity, these cancel at the decision point. A coherent tone and an 8-bit threshold sweep run by the controller rebuild the waveform point by point. Every device is a 1.2 V sg13_lv MOS, a cap_cmim or a kit standard cell.
 
 ```
  vin  --50R--> [ th (signal)  ] --vh_sig--+
                      ^                    +--> [ comparator: preamp + latch ] --> [ sr_latch ] --cmp--> [ wake ] --> dout, ready
  vthr --50R--> [ th (replica) ] --vh_thr--+        ^ vbp, eq              ^ lat          ^ lat             ^ clk, pd
-                     ^ phi_n, phi_p, phs_n (one driver for both cells)
+                     ^ phs_n, off, off_n, off_late, clear (thdrv, one driver for both cells)
  clk, pd ----> [ clkgen ] --phs, phi--> [ thdrv ]  [ bias ] <-- ibias 10 uA, pd
 ```
 
+Each th cell is an NMOS switch whose gate is lifted to about vin plus VDD in track by its own 600 fF boost capacitor, a small PMOS that opens first, a half-width dummy, a 123 fF MIM and an 8u bottom-plate switch. The gate's pull-down starts from the bottom-plate switch's own gate signal, so the sampling instant is set by phs_n. sampler (thdrv and both th cells) and comparator are drawn; the other blocks are simulated from their schematics.
+
 ## Results
 
-Figures are from CI's run of commit 78c1c3b on a clean clone (`bash .ci/run`, `signoff run signoff/forhold.toml`), every one on the schematic: no layout has been drawn or extracted yet. The verdict of that run was SIGNOFF OPEN, with 13 of 20 rows met and the rest on the open list. CI took 1047 s on 8 cores.
+All figures below are from one run of `.ci/run` on a clean clone of commit 5599be9 (3333 s): SIGNOFF PASS for signoff/sampler.toml and signoff/comparator.toml, and SIGNOFF OPEN for signoff/forhold.toml, where every item that failed is on the open list. Rows that are not built yet (the model, SFDR, the sequencer's bench and flow) are on that list and not in this table.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| sim-typ errors (128 clocks, 201.5625 MHz, four thresholds) | 0 | 0 of 130 judged | typ | met |
-| sim-typ decisions | at least 128 | 132 | typ | met |
-| whole-macro errors from pd falling | 0 | 0 at every corner (33 to 35 judged) | all | met |
-| whole-macro decisions after ready | at least 32 | 36 | all | met |
-| T/H bandwidth through 50 ohm | at least 2.5 GHz | 4.81 GHz | slow_cold | met |
-| decision at 1 mV after a full-scale opposite input | at most 2.5 ns | 2.37 ns | slow_cold | met |
-| offset shift over 0.1 to 0.4 V, ten seeds | at most 1.5 mV | 1.46 mV | fast_hot | met |
-| input-referred noise at 85 C (estimate from .noise and kT/C) | at most 0.6 mV | 0.51 mV | typ | met |
-| preamplifier hysteresis | at most 0.1 mV | 1.2e-8 mV | fast_hot | met |
-| ready after pd falls | at most 300 ns | 246.8 ns | slow_cold | met |
-| offset at the first decision after ready, four seeds | within 1 mV | 0.23 mV | fast_hot | met |
-| active power at 50 MHz | at most 1.2 mW | 0.29 mW | typ | met |
-| held amplitude loss at 2.5 GHz (project row) | at most 3 dB | 1.88 dB | slow_hot | met |
-| power-down current, clk running (stretch) | at most 1 uA | 1.27 uA | fast_hot | missed |
-| SFDR near 200 MHz (model) | at least 48 dB | | | not built |
-| SFDR near 20 MHz (model, stretch) | at least 58 dB | | | not built |
-| model against transistors | within 1 mV | | | not built |
-| logic bench, reset test, flow violations and slack | 0, 0, 0, 0 ns | | | not built |
+| Row | Limit | Worst figure | Where | Margin | Extracted in the run | Status |
+|---|---|---|---|---|---|---|
+| sim-typ errors (128 clocks, 201.5625 MHz, four thresholds) | at most 0 | 0 | typ | | sampler, comparator | met |
+| sim-typ decisions | at least 128 | 132 | typ | 3 % | sampler, comparator | met |
+| whole-macro errors from pd falling | at most 0 | 0 | typ | | sampler, comparator | met |
+| whole-macro decisions after ready | at least 32 | 36 | typ | 12 % | sampler, comparator | met |
+| T/H bandwidth through 50 ohm | at least 2.5 GHz | 4.15 GHz | slow_hot | 66 % | sampler, comparator | met |
+| decision at 1 mV after a full-scale opposite input | at most 2.5 ns | 2.29 ns | slow_cold | 9 % | sampler, comparator | met |
+| offset shift over 0.1 to 0.4 V, ten seeds | at most 1.5 mV | 1.01 mV | slow_cold sample 9 | 33 % | sampler, comparator | met |
+| input-referred noise at 85 C (estimate) | at most 0.6 mV | 0.502 mV | typ temp=85 | 16 % | sampler, comparator | met |
+| preamplifier hysteresis | at most 0.1 mV | 6.4e-09 mV | slow_cold | 100 % | comparator | met |
+| ready after pd falls | at most 300 ns | 260.3 ns | slow_cold | 13 % | sampler, comparator | met |
+| offset at the first decision read with ready high, four seeds | at most 1 mV | 0.082 mV | fast_hot sample 1 | 92 % | sampler, comparator | met |
+| active power at 50 MHz | at most 1.2 mW | 0.32 mW | typ | 73 % | sampler, comparator | met |
+| power-down current, clk running (stretch) | at most 1 uA | 1.14 uA | fast_hot | -14 % | sampler, comparator | missed (stretch) |
+| held amplitude loss at 2.5 GHz (project row) | at most 3 dB | 2.31 dB | slow_hot | 23 % | sampler, comparator | met |
+| sampling-instant shift k (project row) | at most 35 ps/V | 23.25 ps/V | slow_hot | 34 % | sampler, comparator | met |
+| largest sampler device voltage (project row) | at most 1.32 V | 1.47 V | fast_hot | -12 % | sampler, comparator | missed |
+| highest sampler node in power-down against vdd (project row) | at most 1.05 of vdd | 1.0001 of vdd | slow_cold | 5 % | sampler, comparator | met |
+| least diode-load current in track (project row) | at least 10 uA | 10.99 uA | slow_cold | 10 % | comparator | met |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes (100 fF each, an estimate until the cells are drawn).
+Margins are taken against the limit at the worst corner. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
 
-Two design figures without a row are worth knowing. The T/H's sampling instant moves with the input level by k = 83 ps/V at typ and 126 ps/V at slow_cold (th_tran), far above the 35 ps/V that the SFDR budget near 200 MHz allows. The preamplifier's gain is 5.8 to 12.2 over the corners (preamp_dc). Both are on the open list or in doc/design_review.rst.
+Not met, and on the open list:
+- The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.350 V at typ and 1.473 V at fast_hot. Logic nodes of the phase drivers, the kit's delay cell among them, are kicked about 0.1 V beyond the rails by fast edges, and at fast_hot the supply is itself 1.32 V. Three attempts are recorded in Design failures ("Sampler: device voltages beyond the rails"). The boosted devices stay within 1.32 V; gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
+- The power-down current, a stretch row, is 1.136 uA at fast_hot against 1 uA.
+- The preamplifier's gain is 4.435 to 4.532 over the corners, against the specification's "near 10". No row holds it. The bleeders take a fixed share of the tail so that each diode load keeps at least 10 uA over the held range at slow_cold, which cost gain.
+
+Design aims that are not rows: k is 17.7 ps/V at slow_cold and 23.2 ps/V at slow_hot against an aim of 15 ps/V, because the 0.5u base follower that keeps the decision's margin lets the gate drive lag a ramp; the decision at slow_cold has 4 % of margin (2.39 ns) with the sampler's schematic (signoff/comparator.toml) and 9 % (2.29 ns) with the sampler drawn; the gap between the bottom-plate edge and the gate's fall is 58.33 ps at slow_cold against the plan's 30 ps, which the 2.5 GHz loss row absorbs. The untrimmed input-referred offset itself has no row: over the ten seeds of the same run its spread is 2.8 mV rms at typ, 1.6 at slow_cold, 1.8 at slow_hot and 8.1 at fast_hot (worst -12.3 mV). At fast_hot it comes from the comparator: probes by hand of seeds 1 and 3 at fast_hot (offsets of -11.6 and -12.3 mV) put the held difference between the signal and replica nodes at 0.4 mV or less just after eq opens. The threshold sweep sees a fixed offset as a shift of the whole waveform.
+
+## Drawn cells
+
+| Cell | Size | Wiring (Magic) | DRC | LVS | Picture |
+|---|---|---|---|---|---|
+| sampler | 117.0 x 31.2 um (3654 um2) | 413 fF | 0 errors | match | doc/sampler_layout.png |
+| comparator | 29.2 x 48.2 um (1405 um2) | 109 fF | 0 errors | match | doc/comparator_layout.png |
+
+`make layout` draws both cells with a gdstk script (layout/), taking each device from the kit's PCells through KLayout, and the sampler's delay cell from the kit's standard-cell GDS. The comparator has a two-by-two common-centroid PMOS input pair with dummies and interdigitated loads and cross pair. In the sampler the replica th is the mirror image of the signal th about thdrv, so both hold nodes and both boost nodes carry the same wiring (9.5 fF on each hold node and 15.0 fF on each boost node, `signoff extract`). signoff/sampler.toml and signoff/comparator.toml check DRC and LVS and run the locked rows of each cell on the extracted netlist, each with one planted fault.
 
 ## Getting started
 
@@ -67,27 +83,30 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 
 ## Timing of one period
 
-| Event | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| phs falls at the bottom-plate switches (sampling instant) | 0.32 ns | 0.50 ns | 0.22 ns |
-| phi falls at the transmission gates | +24 ps | +32 ps | +14 ps |
-| eq opens | 0.52 ns | 0.80 ns | 0.38 ns |
-| lat rises | 0.86 ns | 1.21 ns | 0.64 ns |
-| cmp valid (decision bench, 1 mV overdrive) | 1.42 ns | 2.37 ns | 1.06 ns |
+| Event | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| phs_n falls at the bottom-plate switches (sampling instant) | 0.31 ns | 0.50 ns | 0.49 ns | 0.22 ns |
+| boosted gate falls (gap after phs_n) | +38 ps | +58 ps | +59 ps | +27 ps |
+| phs_n rises, bottom plates grounded again | 0.49 ns | 0.78 ns | 0.77 ns | 0.34 ns |
+| eq opens | 0.52 ns | 0.80 ns | 0.81 ns | 0.37 ns |
+| lat rises (eq plus the noise bench's window, at 85 C) | eq + 346 ps | not run | eq + 472 ps | not run |
+| cmp valid (decision bench, 1 mV after a full-scale opposite input) | 1.43 ns | 2.29 ns | 2.24 ns | 1.07 ns |
 
-Times are from clk falling at the pin, read from the T/H transient and the decision bench of the same CI run; lat at typ and fast_hot is from clkgen alone on capacitive loads. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level.
+Times are from clk falling at the pin, read from th_tran (the bottom-plate edge phs_n, the boosted gate's fall, eq) and noise (lat) of the same CI run, and decision (cmp valid). In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| blocks/ | one hand-written SPICE subcircuit a block; forhold.sp holds the front end, the macro and the estimated wire loads |
+| blocks/ | one hand-written SPICE subcircuit a block; forhold.sp holds the front end, the macro and the estimated wire loads between blocks |
 | rtl/wake.sv | the wake-up sequencer; `make rtl` synthesises it with Yosys onto kit cells and writes build/rtl/wake.sp |
 | benches/ | plain ngspice decks, one a bench, in signoff's form |
+| layout/ | the gdstk script of both drawn cells, its drawing helpers and the PNG renderer |
 | forhold/ | the sizing tables' generator, the decision check of the whole-macro runs and its plot |
 | tables/ | gm/ID and delay tables generated by `make tables` |
-| signoff/ | the configuration, the locked limits and the open list |
-| doc/ | design review, failures, plots |
+| signoff/ | the configurations, the locked limits, the open list, and records/ for the recorded runs outside CI |
+| tests/ | tests of the project's own measurements, cases, and the planted faults' patches |
+| doc/ | design review, failures, crossings, plots |
 
 ## Make targets
 
@@ -95,9 +114,24 @@ Times are from clk falling at the pin, read from the T/H transient and the decis
 |---|---|
 | tables | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and inverter delay tables, at the four corners |
 | rtl | the sequencer netlist of kit cells |
+| layout | build/gds/sampler.gds and build/gds/comparator.gds |
+| extract | `signoff extract` of both cells into build/extracted/ |
 | sim-typ | the whole macro at typ: wake-up, then 128 clocks of a 201.5625 MHz tone at four thresholds |
 | corners | every transistor bench at every corner, one run at a time, logs in build/corners |
-| mismatch | the seeded benches with ten samples at typ, logs in build/mismatch |
+| mismatch | offset and wakeup_offset with 30 samples at typ, logs in build/mismatch |
+| preamp-seeds | preamp_dc and its devices' gm ratios with ten seeds at slow_cold, logs in build/seeds |
+| crossings | th_ac, th_tran, preamp_dc, decision and wakeup at the four crossings of the supply, process, temperature and passive ranges (`make -j4 crossings`), logs in build/crossings |
+| doc/sampler_layout.png, doc/comparator_layout.png | pictures of the drawn cells |
 | check | the tests, `signoff run` on every configuration in signoff/, then the open list |
 
-Not built yet: layout, extract, model, sfdr and datasheet (see signoff/pending).
+## Recorded runs outside CI
+
+These were run on commit 5599be9, outside CI; doc/crossings.md says which ran side by side.
+
+| Run | Command | Result |
+|---|---|---|
+| mismatch, 30 samples at typ | `make mismatch` | offset_shift at most 0.48 mV, offset spread 3.0 mV rms, bow within 0.18 mV; wakeup_offset at most 0.035 mV |
+| preamplifier, ten seeds at slow_cold | `make preamp-seeds` | hysteresis at most 5e-06 mV; cross-to-diode gm ratio of one half up to 0.918, and of the loop (geometric mean of both halves) up to 0.751; least diode-load current 7.2 uA on the worst seed (the row on it is nominal) |
+| crossings | `make -j3 crossings` | every locked row met at all four crossings; the device-voltage row missed at the two with a 1.32 V supply (1.486 and 1.465 V), as at fast_hot (doc/crossings.md) |
+
+Not built yet: the model, make sfdr, the sequencer's bench and flow, and the datasheet (see signoff/pending).

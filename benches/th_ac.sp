@@ -59,7 +59,7 @@ xw_vbp vbp vss cparasitic c=5f
 
 * The extracted netlists' operating point at slow_cold fails to converge without rshunt, and with
 * 1e12 ohm it still failed for a sampler whose boost capacitor floats in hold. 1e10 ohm from every
-* node carries 100 pA at 1 V, which moves a 100 fF node by 10 uV in the 6.5 ns run.
+* node carries 100 pA at 1 V, which moves a 100 fF node by under 10 uV in the 6.5 ns run.
 .option method=gear reltol=1e-4 rshunt=1e10
 
 .control

@@ -22,11 +22,13 @@ xrest hold pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * HOLD CAPACITOR AND BOTTOM PLATE
 * 123 fF nominal, 111 fF at cap_bcs. At 150 fF the 2.5 GHz loss reached 2.7 dB at slow_hot.
 xmim hold bottom cap_cmim w=9u l=9u
-* 8u. The bottom plate floats while the top switch opens, and the drain junction of a wider switch
-* holds it more firmly, so more of the top switch's charge stays on the hold node. The mismatch of
-* that charge between signal and replica changes with the input level; at slow_cold 16u left the
-* held difference 1.2 mV apart from 0.1 to 0.4 V on the worst mismatch seed, and offset_shift missed.
-* In track the switch is in series with the MIM, and 8u costs about 5 % of the bandwidth.
+* 8u. The bottom plate floats while the top switch opens. With 16u the held difference between
+* signal and replica moved by 1.2 mV from 0.1 to 0.4 V on the worst mismatch seed at slow_cold, and
+* offset_shift missed; scaling device groups of the extracted cell showed this switch's width as the
+* one strong lever. The likely mechanism: a wider switch's drain junction holds the floating plate
+* more firmly, so more of the top switch's level-dependent charge stays on the hold node.
+* In track the switch is in series with the MIM; with 8u th_ac gives 4.15 GHz at slow_hot (CI of
+* 5599be9).
 * The common-mode pedestal rises with it (about 50 mV at slow_cold, 20 mV with 16u); the replica
 * carries the same pedestal, so it cancels at the trip point.
 xbp bottom phs_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

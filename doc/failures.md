@@ -170,7 +170,7 @@ The gate drive now lags a ramp for longer, so k rises. 0.4u was taken, which giv
 CI's run of 1cb68db (0.4u xinput) gave offset_shift 1.575 mV at slow_cold, sample 9, against 1.5 mV, and th_ac in signoff/sampler.toml, where the comparator comes from its schematic, again found no operating point at slow_cold despite rshunt of 1e12 ohm. The follower is now 0.5u (45f75e7), between the decision's margin and the offset row. Neither fix has been rerun yet, so both rows stay on the open list. The out_of_reach key of the device-voltage row was removed, because signoff reads its entries as files of the attempts' records and the entries were sentences.
 
 ## offset_shift at slow_cold: the bottom-plate switch
-With the follower at 0.5u the offset run at slow_cold (10 seeds) still gave 1.575 mV on sample 9, the same figure as with 0.4u, so the follower was not the cause. Probes of that seed showed the signal and replica hold nodes 0.59 mV apart at 0.1 V and 0.63 mV the other way at 0.4 V after the sample, which is most of the shift; the comparator adds the rest. The difference builds up while the bottom plates float and the top switches open. Scaling device groups in the extracted netlist, with the seeds' draws kept, and measuring the held difference over all ten seeds at slow_cold gave a worst spread from 0.1 to 0.4 V of 1.21 mV as drawn, 0.98 mV with the bottom-plate switch at half width and 0.89 mV at 0.3 of it, while the dummies, the top-switch PMOS, the pull-down and the MIM moved it by 10 % or less. The bottom-plate switch's drain junction holds the floating bottom plate, so more of the top switch's level-dependent charge stays on the hold node. It is now 8u instead of 16u, and the offset run at slow_cold gives a worst shift of 1.007 mV (sigma 0.285 mV, was 0.527 mV).
+With the follower at 0.5u the offset run at slow_cold (10 seeds) still gave 1.575 mV on sample 9, the same figure as with 0.4u, so the follower was not the cause. Probes of that seed showed the signal and replica hold nodes 0.59 mV apart at 0.1 V and 0.63 mV the other way at 0.4 V after the sample, which is most of the shift; the comparator adds the rest. The difference builds up while the bottom plates float and the top switches open. Scaling device groups in the extracted netlist, with the seeds' draws kept, and measuring the held difference over all ten seeds at slow_cold gave a worst spread from 0.1 to 0.4 V of 1.21 mV as drawn, 0.98 mV with the bottom-plate switch at half width and 0.89 mV at 0.3 of it, while the dummies, the top-switch PMOS, the pull-down and the MIM moved it by 10 % or less. The likely mechanism is that the bottom-plate switch's drain junction holds the floating bottom plate, so more of the top switch's level-dependent charge stays on the hold node; this was not isolated further. It is now 8u instead of 16u, and the offset run at slow_cold gives a worst shift of 1.007 mV (sigma 0.285 mV, was 0.527 mV).
 
 ## th_ac: operating point at 0.4 V, and with the planted fault
 In the sampler's own configuration (comparator from its schematic) th_ac found no operating point at slow_cold for the 0.4 V level, and the planted fault charge_gate_on_off, whose boost capacitor floats in hold, found none at all with rshunt at 1e12 ohm. The operating point is now always taken at 0.25 V and the levels move to their target in the first 0.1 ns, while the sampler holds, and rshunt is 1e10 ohm (100 pA at 1 V). The bandwidth at slow_cold is 4.44 GHz in that configuration, and the fault gives 1.84 GHz at slow_cold in a run by hand of its deck.

@@ -4,8 +4,9 @@ CORNERS := typ slow_cold slow_hot fast_hot
 TRANSISTOR_BENCHES := th_ac th_tran preamp_dc noise decision offset wakeup wakeup_offset pd main
 SEEDED_BENCHES := offset wakeup_offset
 export TMPDIR := /tmp
+comma := ,
 
-.PHONY: all tables rtl layout extract wake-check sim-typ corners mismatch preamp-seeds crossings check test pending clean
+.PHONY: all tables rtl layout extract wake-check sim-typ corners mismatch preamp-seeds crossings decision-curve model sfdr curves datasheet logic flow check test pending clean
 
 all: rtl
 
@@ -89,6 +90,47 @@ build/crossings/%.log: | rtl layout
 		--out build/crossings/$* > $@.part
 	mv $@.part $@
 
+# WAKE-UP SEQUENCER IN ICARUS AND THROUGH THE STOCK OPENROAD FLOW
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	bash scripts/flow_wake.sh
+
+# ERROR MODEL AT EVERY CORNER
+# The model bench simulates the blocks at each corner and leaves its parameters in its run folder.
+# make sfdr reads them from there, or from a whole sign-off run with
+# MODEL_RUNS=build/signoff/forhold/spec/model.
+MODEL_RUNS ?= build/signoff/forhold.sim.model/spec/model
+RUN ?= make model at $(shell git rev-parse --short HEAD)
+
+model: rtl layout
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) | tee build/model/model.log
+
+sfdr:
+	$(PYTHON) -m forhold.sfdr $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner)/model_params.json) \
+		--out doc --label "$(RUN)"
+
+# DECISION TIME AGAINST OVERDRIVE AT EVERY CORNER, RECORDED FOR THE DATASHEET
+decision-curve: rtl layout
+	mkdir -p build/records
+	signoff sim signoff/records/decision_overdrive.toml decision_overdrive \
+		--corner $(subst $(eval) ,$(comma),$(CORNERS)) | tee build/records/decision_overdrive.log
+
+# DATASHEET FROM THE LAST SIGN-OFF RUN OF EACH CONFIGURATION
+# The overdrive curve comes from a recorded run outside CI, named by OVERDRIVE_RUN.
+OVERDRIVE_RUN ?= $(RUN)
+
+curves:
+	$(PYTHON) -m forhold.curves response --run "$(RUN)" --out doc/th_response.png
+	$(PYTHON) -m forhold.curves offset --run "$(RUN)" --out doc/offset_cm.png
+	$(PYTHON) -m forhold.curves overdrive --run "$(OVERDRIVE_RUN)" --out doc/decision_overdrive.png \
+		--folder build/signoff/decision_overdrive.sim.decision_overdrive
+
+datasheet: curves
+	$(PYTHON) -m forhold.datasheet --run "$(RUN)" --out doc/datasheet.md
+
 # TESTS, SIGN-OFF AND THE OPEN LIST
 test:
 	$(PYTHON) -m pytest -q tests
@@ -107,4 +149,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/rtl build/signoff build/corners build/mismatch
+	rm -rf build/rtl build/signoff build/corners build/mismatch build/logic build/flow build/model build/records

@@ -133,6 +133,18 @@ while run lt 4
     let index = index + 1
   end
 
+  * RESPONSE AT EACH TONE, FOR THE DATASHEET
+  if run lt 3
+    let millivolts = $target * 1000
+    let index = 0
+    while index lt tones
+      let megahertz = frequencies[index] / 1e6
+      let value = gain_db[index]
+      echo "gain_db_{$&millivolts}mv_{$&megahertz}mhz = $&value"
+      let index = index + 1
+    end
+  end
+
   if run lt 3
     * -3 DB POINT AGAINST THE 0.25 GHZ TONE, LINEAR IN FREQUENCY BETWEEN TONES
     let relative = gain_db - gain_db[0]

@@ -82,6 +82,9 @@ let pedestal_diff_mv = 0
 let held_min_v = 1
 let held_max_v = 0
 let gap_ps = 0
+let t_phs_fall_ns = 0
+let t_phs_rise_ns = 0
+let t_eq_fall_ns = 0
 let vgs_max_v = 0
 let vgd_max_v = 0
 let vds_max_v = 0
@@ -355,6 +358,8 @@ while run lt 17
   set t_sample = "$&phs_fall"
   set t_centre = "$&clk_fall"
   set t_read = "$&t_read"
+  set t_phs_rise = "$&phs_rise"
+  set t_eq_fall = "$&eq_fall"
   set run_gs = "$&run_gs"
   set run_gd = "$&run_gd"
   set run_ds = "$&run_ds"
@@ -381,6 +386,9 @@ while run lt 17
     let held_min_v = min(held_min_v, min($held_sig, $held_thr))
     let held_max_v = max(held_max_v, max($held_sig, $held_thr))
     let gap_ps = max(gap_ps, $run_gap)
+    let t_phs_fall_ns = max(t_phs_fall_ns, ($t_sample - $t_centre) * 1e9)
+    let t_phs_rise_ns = max(t_phs_rise_ns, ($t_phs_rise - $t_centre) * 1e9)
+    let t_eq_fall_ns = max(t_eq_fall_ns, ($t_eq_fall - $t_centre) * 1e9)
     let t_sample = $t_sample
   end
   if run ge 3 & run lt 9
@@ -400,6 +408,11 @@ echo "pedestal_diff_mv = $&pedestal_diff_mv"
 echo "held_min_v = $&held_min_v"
 echo "held_max_v = $&held_max_v"
 echo "gap_ps = $&gap_ps"
+
+* EDGES AFTER CLK FALLS AT THE PIN, LATEST OF THE DC RUNS
+echo "t_phs_fall_ns = $&t_phs_fall_ns"
+echo "t_phs_rise_ns = $&t_phs_rise_ns"
+echo "t_eq_fall_ns = $&t_eq_fall_ns"
 
 * SAMPLING INSTANT AGAINST LEVEL
 * The ramps up and down give the effective instant at each level, and the cells' pedestal difference

@@ -174,3 +174,13 @@ With the follower at 0.5u the offset run at slow_cold (10 seeds) still gave 1.57
 
 ## th_ac: operating point at 0.4 V, and with the planted fault
 In the sampler's own configuration (comparator from its schematic) th_ac found no operating point at slow_cold for the 0.4 V level, and the planted fault charge_gate_on_off, whose boost capacitor floats in hold, found none at all with rshunt at 1e12 ohm. The operating point is now always taken at 0.25 V and the levels move to their target in the first 0.1 ns, while the sampler holds, and rshunt is 1e10 ohm (100 pA at 1 V). The bandwidth at slow_cold is 4.44 GHz in that configuration, and the fault gives 1.84 GHz at slow_cold in a run by hand of its deck.
+
+## Model against the transistors: the sampling instant
+The model bench compares the model's held difference (signal less replica, threshold at 0.25 V) with the extracted T/H at 201.5625 MHz, 32 samples, against 1 mV. Three ways of measuring the effective sampling instant were tried on the same runs of model_th, each judged by hand on the bench's saved rows:
+- Ramps of 0.1 V/ns through each level, as th_tran takes k: 1.48 mV at slow_cold. The ramps put the instant about 10 ps earlier than the tone, although 0.05 and 0.2 V/ns gave the same instant, so slew alone is not the cause.
+- Small probe tones (50 mV at 201.5625 MHz) crossing each level rising and falling at 0.5 ns after clk falls: 1.184 mV at slow_cold, 1.348 mV at typ, 0.644 mV at slow_hot and 1.964 mV at fast_hot (`make model` on the working tree). A full-scale probe through mid-scale gave the same instant within 0.25 ps, so amplitude is not the cause either. The error was a timing error that grew with the distance between the probe's crossing and the instant, up to 0.27 ns at fast_hot.
+- The arcsine that turns the probe's swing into time now divides by the held difference's own gain, about 0.93 from the pedestal's slope. Refitted on the same rows: 0.248 mV at typ, 0.975 mV at slow_cold, 0.520 mV at slow_hot and 0.237 mV at fast_hot.
+The rest at slow_cold is a gain error of 0.4 mV and a third harmonic of 0.3 mV. The DC pedestal's slope falls from 0.93 at mid-scale to 0.91 at the ends, and the tone shows less of this compression than the DC runs do. The row holds at every corner, with 2.5 % of margin at slow_cold.
+
+## Planted fault for the model: a tenth of the switch width
+A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried first as the planted fault that must move a model figure. The model gave sfdr_200 of 51.2 dB at slow_cold, still above 48 dB, because the bootstrapped gate keeps Ron's swing over the input range small even at ten times the resistance, and only the agreement row moved (4.4 mV). The planted fault is now the switch's gate wired to off_n instead of the boosted node.

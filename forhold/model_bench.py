@@ -161,8 +161,8 @@ def fit_parameters(dc, ramps, probes, full_probe, hold_f):
 
     # Effective instant of the held difference after clk falls, from probe tones crossing their level
     # rising and falling at the same instant, which cancels the paths' pedestal difference. Small probes
-    # give its change with level, and a full-scale probe through mid-scale gives the instant itself,
-    # because the base follower's lag makes it later for a full-scale swing.
+    # give its change with level, and a full-scale probe through mid-scale gives the instant itself
+    # under a full swing (within 0.25 ps of the small probe's on the runs made so far).
     omega = 2 * np.pi * TONE_HZ
 
     # The held difference swings less than the probe by the pedestal's slope, about 7 %, which the

@@ -94,15 +94,37 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 
 Times are from clk falling at the pin, read from th_tran (the bottom-plate edge phs_n, the boosted gate's fall, eq) and noise (lat) of the same CI run, and decision (cmp valid). In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
 
+## Error model
+
+forhold/model.py rebuilds the 8-bit threshold sweep from its equations. Each held value is the tone at the sampling instant, passed through a first-order RC whose time constant (the source's 50 ohm plus Ron at that level, times the hold node's capacitance) follows the input, with a share of it sampled at the gate's later instant, plus the pedestal at that level. The replica holds its DC threshold plus the same pedestal. The decision takes off the comparator's offset at the common mode and adds its noise, and the clock has 2 ps rms of jitter. Every one of the 255 decisions of a point is a sampling event of its own, with its own jitter and noise from fixed seeds. The code is the number of thresholds a point is found above, and forhold/spectrum.py measures the SFDR of the coherent 4096-point record with a rectangular window. It refuses a record of the wrong length, a value that is not finite and a tone that leaks off its bin. The tone near 200 MHz is J = 16383 (199.99 MHz), which folds to bin 1, and the tone near 20 MHz is J = 1639.
+
+The model bench (forhold/model_bench.py, bench `model`) takes every parameter from block simulations at the same corner, through signoff's header and netlist, so the sampler and the comparator are simulated extracted:
+
+| Parameter | Block simulation |
+|---|---|
+| hold node capacitance, noise of one decision | benches/noise.sp (.noise of the preamplifier plus kT/C of both hold nodes, an estimate) |
+| pedestal against level | benches/model_th.sp, DC levels 0.1 to 0.4 V with the threshold at 0.25 V, read from the held difference |
+| Ron against level | benches/model_th.sp, the tracking lag of 0.1 V/ns ramps |
+| sampling instant, gate share | benches/model_th.sp, probe tones at 201.5625 MHz crossing 0.125, 0.25 and 0.375 V rising and falling, and a full-scale one through 0.25 V |
+| offset against common mode | benches/model_preamp.sp (preamplifier DC sweeps) and three DC runs of model_th.sp for each of the ten mismatch seeds; the seed with the lowest SFDR near 200 MHz is kept |
+
+The same bench runs the extracted T/H on 32 samples of a 201.5625 MHz tone, one sample a run with the tone's phase stepped by 11.25 degrees, and prints held_error_mv, the worst difference between the model's held difference and the transistors' (signal less replica, threshold at 0.25 V), read after the bottom plates are grounded again and before eq opens. The held difference is compared because both hold nodes also carry a common kick from the comparator's input pair that depends on both levels, and it cancels at the decision. `make model` runs the bench at every corner, and `make sfdr` draws doc/sfdr_frequency.png (SFDR from 20 MHz to 2.5 GHz) and doc/sfdr_spectrum.png (slow_cold near 200 MHz) from the parameters it left.
+
+## Wake-up sequencer
+
+rtl/wake.sv counts falling edges of clk after pd falls with a 4-bit LFSR behind a two-flop synchroniser, and raises ready on falling edge WAKE_CYCLES + 3 (13 at the default of 10), after which dout follows cmp. benches/logic/ holds a behavioural model and a self-checking Icarus testbench that compares the two while pd is asserted and released at 84 phases of clk, with short and long pulses, and a reset test that holds pd high from power-up and counts unknown outputs. scripts/flow_wake.sh takes the sequencer through the kit's stock OpenROAD flow (flow/wake/) with slow and fast Liberty corners, and times the routed database at each corner alone with a 5 % derate. `make lvs` of the flow fails as installed, so the flow's own LVS is not used.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block; forhold.sp holds the front end, the macro and the estimated wire loads between blocks |
 | rtl/wake.sv | the wake-up sequencer; `make rtl` synthesises it with Yosys onto kit cells and writes build/rtl/wake.sp |
-| benches/ | plain ngspice decks, one a bench, in signoff's form |
+| flow/wake/ | configuration, constraints and timing script of the sequencer's stock OpenROAD flow |
+| benches/ | plain ngspice decks, one a bench, in signoff's form; logic/ holds the sequencer's Icarus testbenches |
+| scripts/ | the sequencer's synthesis, its Icarus bench and flow drivers, and the flow report reader |
 | layout/ | the gdstk script of both drawn cells, its drawing helpers and the PNG renderer |
-| forhold/ | the sizing tables' generator, the decision check of the whole-macro runs and its plot |
+| forhold/ | the sizing tables' generator, the decision check of the whole-macro runs and its plot, the error model, its bench and the spectral measurement, the datasheet and its curves |
 | tables/ | gm/ID and delay tables generated by `make tables` |
 | signoff/ | the configurations, the locked limits, the open list, and records/ for the recorded runs outside CI |
 | tests/ | tests of the project's own measurements, cases, and the planted faults' patches |
@@ -122,6 +144,12 @@ Times are from clk falling at the pin, read from th_tran (the bottom-plate edge 
 | preamp-seeds | preamp_dc and its devices' gm ratios with ten seeds at slow_cold, logs in build/seeds |
 | crossings | th_ac, th_tran, preamp_dc, decision and wakeup at the four crossings of the supply, process, temperature and passive ranges (`make -j4 crossings`), logs in build/crossings |
 | doc/sampler_layout.png, doc/comparator_layout.png | pictures of the drawn cells |
+| model | the model bench at every corner |
+| sfdr | doc/sfdr_frequency.png and doc/sfdr_spectrum.png from the model's parameters (MODEL_RUNS=build/signoff/forhold/spec/model takes them from a whole sign-off run) |
+| logic | the sequencer's Icarus testbench and reset test |
+| flow | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners |
+| decision-curve | decision time against overdrive at every corner, for the datasheet, logs in build/records |
+| datasheet | doc/datasheet.md and its curves from the last sign-off run of each configuration (`make datasheet RUN="CI of abc1234"`) |
 | check | the tests, `signoff run` on every configuration in signoff/, then the open list |
 
 ## Recorded runs outside CI

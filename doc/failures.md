@@ -178,9 +178,9 @@ In the sampler's own configuration (comparator from its schematic) th_ac found n
 ## Model against the transistors: the sampling instant
 The model bench compares the model's held difference (signal less replica, threshold at 0.25 V) with the extracted T/H at 201.5625 MHz, 32 samples, against 1 mV. Three ways of measuring the effective sampling instant were tried on the same runs of model_th, each judged by hand on the bench's saved rows:
 - Ramps of 0.1 V/ns through each level, as th_tran takes k: 1.48 mV at slow_cold. The ramps put the instant about 10 ps earlier than the tone, although 0.05 and 0.2 V/ns gave the same instant, so slew alone is not the cause.
-- Small probe tones (50 mV at 201.5625 MHz) crossing each level rising and falling at 0.5 ns after clk falls: 1.184 mV at slow_cold, 1.348 mV at typ, 0.644 mV at slow_hot and 1.964 mV at fast_hot (`make model` on the working tree). A full-scale probe through mid-scale gave the same instant within 0.25 ps, so amplitude is not the cause either. The error was a timing error that grew with the distance between the probe's crossing and the instant, up to 0.27 ns at fast_hot.
-- The arcsine that turns the probe's swing into time now divides by the held difference's own gain, about 0.93 from the pedestal's slope. Refitted on the same rows: 0.248 mV at typ, 0.975 mV at slow_cold, 0.520 mV at slow_hot and 0.237 mV at fast_hot.
-The rest at slow_cold is a gain error of 0.4 mV and a third harmonic of 0.3 mV. The DC pedestal's slope falls from 0.93 at mid-scale to 0.91 at the ends, and the tone shows less of this compression than the DC runs do. The row holds at every corner, with 2.5 % of margin at slow_cold.
+- Small probe tones (50 mV at 201.5625 MHz) crossing each level rising and falling at 0.5 ns after clk falls: 1.184 mV at slow_cold, 1.348 mV at typ, 0.644 mV at slow_hot and 1.964 mV at fast_hot (`make model` on an uncommitted working tree of e5998b4). A full-scale probe through mid-scale gave the same instant within 0.25 ps, so amplitude is not the cause either. The error was a timing error that grew with the distance between the probe's crossing and the instant, up to 0.27 ns at fast_hot.
+- The arcsine that turns the probe's swing into time now divides by the held difference's own gain, about 0.93 from the pedestal's slope. Refitted on the same rows: 0.248 mV at typ, 0.975 mV at slow_cold, 0.520 mV at slow_hot and 0.237 mV at fast_hot. `make model` with this fit and rshunt of 1e10 ohm in model_th (added for the planted fault's operating point, below) gave 0.252, 0.913, 0.510 and 0.239 mV.
+The rest at slow_cold is a gain error of 0.4 mV and a third harmonic of 0.3 mV. The DC pedestal's slope falls from 0.93 at mid-scale to 0.91 at the ends, and the tone shows less of this compression than the DC runs do.
 
 ## Planted fault for the model: a tenth of the switch width
-A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried first as the planted fault that must move a model figure. The model gave sfdr_200 of 51.2 dB at slow_cold, still above 48 dB, because the bootstrapped gate keeps Ron's swing over the input range small even at ten times the resistance, and only the agreement row moved (4.4 mV). The planted fault is now the switch's gate wired to off_n instead of the boosted node.
+A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried first as the planted fault that must move a model figure. The model gave sfdr_200 of 51.2 dB at slow_cold, still above 48 dB, because the bootstrapped gate keeps Ron's swing over the input range small even at ten times the resistance, and only the agreement row moved (4.4 mV). The planted fault is now the switch's gate wired to off_n instead of the boosted node, which gives 36.1 dB at slow_cold (`signoff sim ... model --corner slow_cold` on a patched copy). Its first run stopped when seed 7's operating point failed at ibias, so model_th now has rshunt of 1e10 ohm, as th_ac has.

@@ -17,7 +17,7 @@ Findings of the first review
    * - The sampling-instant budget could not close: RC lag and a level-dependent gate edge gave about 60 ps/V, a second harmonic near -46.5 dBc.
      - high
      - A bottom-plate switch in each T/H. After the first cut (126 ps/V at slow_cold) the NMOS gate is bootstrapped, a small PMOS opens first and the gate's pull-down starts from the bottom-plate switch's own gate signal (second round below).
-     - The project row sample_instant_shift (th_tran, at most 35 ps/V, every corner): 5.930 ps/V at typ, 17.69 at slow_cold, 23.25 at slow_hot, 2.567 at fast_hot, met. sfdr_200 waits for the model.
+     - The project row sample_instant_shift (th_tran, at most 35 ps/V, every corner): 5.930 ps/V at typ, 17.69 at slow_cold, 23.25 at slow_hot, 2.567 at fast_hot, met. sfdr_200 (model, CI of e10dfd5): 57.55 dB at slow_cold and 54.21 dB at slow_hot, met; Ron's swing alone gives 59.9 and 55.4 dB.
    * - The preamplifier remembered the previous decision, and the pair's Cgd wrote it back into the hold node.
      - high
      - Equaliser across the preamplifier outputs, closed in track and opened after the bottom plates are grounded again.
@@ -33,7 +33,7 @@ Findings of the first review
    * - The offset's bow across common mode was missing from the SFDR budget.
      - high
      - Bow budgeted at 0.5 mV for the worst seed.
-     - offset prints bow_mv beside shift_mv: worst bow over ten seeds at every corner 0.53 mV (slow_cold, sample 9), above the 0.5 mV budget; 0.18 mV at most over 30 seeds at typ. The model that uses it is not built yet, and will take the measured figure.
+     - offset prints bow_mv beside shift_mv: worst bow over ten seeds at every corner 0.53 mV (slow_cold, sample 9), above the 0.5 mV budget; 0.18 mV at most over 30 seeds at typ. The model takes the offset against common mode of the seed with the lowest SFDR from its own preamplifier sweeps and pedestal runs; with that term alone it gives 66.4 dB at slow_cold and 67.7 dB at slow_hot near 200 MHz (CI of e10dfd5), so the bow is not what limits the SFDR.
    * - Regeneration was slower than budgeted with a cross pair sized like the diode loads.
      - high
      - A cross pair separate from the diode loads, and switched bleeders that leave the whole tail current to the cross pair at lat. Loads and cross pair three times wider than their current needs, so that the latch nodes stay below the pair's common source at 0.1 V input.
@@ -49,7 +49,7 @@ Findings of the first review
    * - The CPU plan had no line for the model bench.
      - medium
      - The model is to take offsets from preamplifier sweeps rather than bisection.
-     - The model is not built yet. CI's run time is recorded in the README.
+     - The model bench takes about 12 minutes a corner on one core (preamplifier sweeps and three DC runs for each of ten seeds, 51 single-sample T/H runs). CI took 4616 s on a clean clone of e10dfd5 against the 30-minute aim, recorded in the README.
 
 Cases of the second reading
 ---------------------------
@@ -107,7 +107,7 @@ The revised plan, with a bootstrapped T/H, one phase driver for both cells and a
    * - 14. A device-voltage check without bulk misses the boosted gate, 1.6 to 1.7 V above the substrate at fast_hot.
      - medium
      - th_tran prints every terminal pair of every sampler device, with gate-to-bulk beside the project row on gate-to-source, gate-to-drain and drain-to-source.
-     - sampler_device_voltage: 1.350 V typ, 1.227 V slow_cold, 1.217 V slow_hot, 1.473 V fast_hot, against 1.32 V. Unmet at typ and fast_hot after three recorded attempts: the phase drivers' logic nodes are kicked about 0.1 V beyond the rails by fast edges. Gate-to-bulk reaches 1.608 V at fast_hot. The datasheet note waits for the datasheet.
+     - sampler_device_voltage: 1.350 V typ, 1.227 V slow_cold, 1.217 V slow_hot, 1.473 V fast_hot, against 1.32 V. Unmet at typ and fast_hot after three recorded attempts: the phase drivers' logic nodes are kicked about 0.1 V beyond the rails by fast edges. Gate-to-bulk reaches 1.608 V at fast_hot, which doc/datasheet.md states as a reliability note.
 
 Repairs after the first cut
 ---------------------------

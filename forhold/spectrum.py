@@ -13,7 +13,10 @@ FIT_ITERATIONS = 8                    # Gauss-Newton steps of the sine fit
 # An off-bin tone spreads into every bin. The record is refused when that spread, judged from the
 # fitted frequency, comes within this margin of the largest spur, because the spur would then be leakage.
 LEAK_MARGIN_DB = 6.0
-LEAK_FLOOR_DBC = -150.0               # below this the fitted offset is rounding
+# The sine fit's frequency is pulled by the record's own harmonics, by up to about 2e-4 bins for a
+# tone in bin 1 whose harmonics sit next to it, so leakage below -66 dBc (an offset under 5e-4 bins)
+# is not taken for an off-bin tone. An SFDR above about 66 dB is then not proof of coherence.
+LEAK_FLOOR_DBC = -66.0
 
 
 class SpectrumError(Exception):

@@ -14,7 +14,7 @@ Each th cell is an NMOS switch whose gate is lifted to about vin plus VDD in tra
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit 5599be9 (3333 s): SIGNOFF PASS for signoff/sampler.toml and signoff/comparator.toml, and SIGNOFF OPEN for signoff/forhold.toml, where every item that failed is on the open list. Rows that are not built yet (the model, SFDR, the sequencer's bench and flow) are on that list and not in this table.
+All figures below are from one run of `.ci/run` on a clean clone of commit e10dfd5 (4616 s): SIGNOFF PASS for signoff/sampler.toml and signoff/comparator.toml, and SIGNOFF OPEN for signoff/forhold.toml, where the one item that failed is on the open list. Both planted faults of signoff/forhold.toml were caught in the same run. doc/datasheet.md holds every row with its corner and netlist, the timing of one period and the main curves; `make datasheet` writes it from the last sign-off run of each configuration.
 
 | Row | Limit | Worst figure | Where | Margin | Extracted in the run | Status |
 |---|---|---|---|---|---|---|
@@ -36,13 +36,23 @@ All figures below are from one run of `.ci/run` on a clean clone of commit 5599b
 | largest sampler device voltage (project row) | at most 1.32 V | 1.47 V | fast_hot | -12 % | sampler, comparator | missed |
 | highest sampler node in power-down against vdd (project row) | at most 1.05 of vdd | 1.0001 of vdd | slow_cold | 5 % | sampler, comparator | met |
 | least diode-load current in track (project row) | at least 10 uA | 10.99 uA | slow_cold | 10 % | comparator | met |
+| SFDR near 200 MHz, 0.25 Vpp, 2 ps rms jitter (model) | at least 48 dB | 54.21 dB | slow_hot | 6.2 dB | model from sampler, comparator | met |
+| SFDR near 20 MHz (model, stretch) | at least 58 dB | 67.14 dB | fast_hot | 9.1 dB | model from sampler, comparator | met (stretch) |
+| model against transistors, held difference at 201.5625 MHz, 32 samples | at most 1 mV | 0.913 mV | slow_cold | 9 % | sampler, comparator | met |
+| sequencer testbench failures (Icarus) | at most 0 | 0 | no corner | | | met |
+| unknown outputs after reset (Icarus) | at most 0 | 0 | no corner | | | met |
+| routing and antenna violations, stock OpenROAD flow | at most 0 | 0 | no corner | | | met |
+| worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.099 ns | slow | | | met |
+| worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.181 ns | fast | | | met |
 
-Margins are taken against the limit at the worst corner. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
+Margins are taken against the limit at the worst corner. The model's rows come from forhold/model.py with parameters that the model bench took from the extracted sampler and comparator at each corner (Error model, below). Near 200 MHz the SFDR at the slow corners is set by Ron's swing over the input range: with that term alone the model gives 55.4 dB at slow_hot, and with every term 54.2 dB. doc/sfdr_frequency.png shows that the slow corners fall below 48 dB above about 450 MHz (slow_hot) and 600 MHz (slow_cold), which no row holds. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
 
 Not met, and on the open list:
 - The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.350 V at typ and 1.473 V at fast_hot. Logic nodes of the phase drivers, the kit's delay cell among them, are kicked about 0.1 V beyond the rails by fast edges, and at fast_hot the supply is itself 1.32 V. Three attempts are recorded in Design failures ("Sampler: device voltages beyond the rails"). The boosted devices stay within 1.32 V; gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
 - The power-down current, a stretch row, is 1.136 uA at fast_hot against 1 uA.
 - The preamplifier's gain is 4.435 to 4.532 over the corners, against the specification's "near 10". No row holds it. The bleeders take a fixed share of the tail so that each diode load keeps at least 10 uA over the held range at slow_cold, which cost gain.
+
+CI took 4616 s against an aim of 30 minutes. The whole-macro configuration's rows took 3502 s on eight cores, where sim_typ and the 16 wake-up offset runs are the longest, and its planted faults 838 s, most of it the model bench at both slow corners for switch_gate_off_n. The model bench takes about 12 minutes a corner on one core.
 
 Design aims that are not rows: k is 17.7 ps/V at slow_cold and 23.2 ps/V at slow_hot against an aim of 15 ps/V, because the 0.5u base follower that keeps the decision's margin lets the gate drive lag a ramp; the decision at slow_cold has 4 % of margin (2.39 ns) with the sampler's schematic (signoff/comparator.toml) and 9 % (2.29 ns) with the sampler drawn; the gap between the bottom-plate edge and the gate's fall is 58.33 ps at slow_cold against the plan's 30 ps, which the 2.5 GHz loss row absorbs. The untrimmed input-referred offset itself has no row: over the ten seeds of the same run its spread is 2.8 mV rms at typ, 1.6 at slow_cold, 1.8 at slow_hot and 8.1 at fast_hot (worst -12.3 mV). At fast_hot it comes from the comparator: probes by hand of seeds 1 and 3 at fast_hot (offsets of -11.6 and -12.3 mV) put the held difference between the signal and replica nodes at 0.4 mV or less just after eq opens. The threshold sweep sees a fixed offset as a shift of the whole waveform.
 
@@ -154,12 +164,11 @@ rtl/wake.sv counts falling edges of clk after pd falls with a 4-bit LFSR behind 
 
 ## Recorded runs outside CI
 
-These were run on commit 5599be9, outside CI; doc/crossings.md says which ran side by side.
+These were run outside CI, on commit 5599be9 unless a row names another; doc/crossings.md says which ran side by side.
 
 | Run | Command | Result |
 |---|---|---|
 | mismatch, 30 samples at typ | `make mismatch` | offset_shift at most 0.48 mV, offset spread 3.0 mV rms, bow within 0.18 mV; wakeup_offset at most 0.035 mV |
 | preamplifier, ten seeds at slow_cold | `make preamp-seeds` | hysteresis at most 5e-06 mV; cross-to-diode gm ratio of one half up to 0.918, and of the loop (geometric mean of both halves) up to 0.751; least diode-load current 7.2 uA on the worst seed (the row on it is nominal) |
 | crossings | `make -j3 crossings` | every locked row met at all four crossings; the device-voltage row missed at the two with a 1.32 V supply (1.486 and 1.465 V), as at fast_hot (doc/crossings.md) |
-
-Not built yet: the model, make sfdr, the sequencer's bench and flow, and the datasheet (see signoff/pending).
+| decision time against overdrive, every corner, on the tree committed as 541efd8 | `make decision-curve` | at 1 mV after a full-scale low input at 0.25 V: 1.388 ns typ, 2.208 ns slow_cold, 2.173 ns slow_hot, 1.038 ns fast_hot; from 0.3 to 30 mV it falls by 0.08 ns (fast_hot) to 0.38 ns (slow_cold) (doc/decision_overdrive.png) |

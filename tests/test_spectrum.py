@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -124,3 +126,13 @@ def test_command_line(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sfdr_db"]) == pytest.approx(60.0, abs=0.1)
     assert spectrum.main([str(tmp_path / "absent.txt"), "1639"]) == 1
+
+
+def test_harmonics_next_to_bin_one_are_not_taken_for_leakage():
+    # The model's code record at fast_hot near 300 MHz folds to bin 1, and its own harmonics pull the
+    # sine fit by 1.8e-4 bins, which an exact leak check refused.
+    from forhold import model
+    params = model.load(Path(__file__).parent / "cases" / "model_params_fast_hot.json")
+    result = model.sfdr(params, 300e6)
+    assert result.code.tone_bin == 1
+    assert 60 < result.code.sfdr_db < 75

@@ -67,7 +67,7 @@ Design aims that are not rows: k is 17.7 ps/V at slow_cold and 23.2 ps/V at slow
 
 ## Getting started
 
-The project needs the machine's ngspice, Yosys (with read_slang), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+The project needs the machine's ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with the flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 On a fresh machine:
 

@@ -142,8 +142,8 @@ def fit_parameters(dc, ramps, probes, full_probe, hold_f):
     gate_delay = np.array([row["gate_fall"] - row["phs_fall"] for row, _ in dc])
 
     # Pedestal of the held difference against the signal level, with the threshold path's own
-    # pedestal at 0.25 V added back. Both nodes carry a common kick from the comparator's input
-    # pair that depends on both levels, and it cancels in the difference.
+    # pedestal at 0.25 V added back. Both nodes carry a common kick that depends on both levels,
+    # likely through the comparator's input pair, and it cancels in the difference.
     middle = int(np.argmin(np.abs(levels - 0.25)))
     threshold_pedestal = dc[middle][0]["held_thr"] - 0.25
     pedestal = np.array([row["held_sig"] - row["held_thr"] - (level - 0.25) for row, level in dc]) + threshold_pedestal
@@ -320,9 +320,9 @@ def read_figure(text, name):
 def agreement(params, instant, tones):
     """Worst difference between the model's held difference and the transistors', in mV.
 
-    The threshold is at 0.25 V. Each held node also carries a common kick from the comparator's
-    input pair, which depends on both levels and cancels at the decision, so the held difference is
-    compared.
+    The threshold is at 0.25 V. Each held node also carries a common kick that depends on both
+    levels, likely through the comparator's input pair, and cancels at the decision, so the held
+    difference is compared.
     """
     tone = model.Tone(cycles=round(TONE_HZ * model.RECORD_LENGTH / 50e6), length=model.RECORD_LENGTH, fs_hz=50e6)
     threshold = float(model.held_threshold(params, 0.25))

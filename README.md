@@ -118,7 +118,7 @@ The model bench (forhold/model_bench.py, bench `model`) takes every parameter fr
 | sampling instant, gate share | benches/model_th.sp, probe tones at 201.5625 MHz crossing 0.125, 0.25 and 0.375 V rising and falling, and a full-scale one through 0.25 V |
 | offset against common mode | benches/model_preamp.sp (preamplifier DC sweeps) and three DC runs of model_th.sp for each of the ten mismatch seeds; the seed with the lowest SFDR near 200 MHz is kept |
 
-The same bench runs the extracted T/H on 32 samples of a 201.5625 MHz tone, one sample a run with the tone's phase stepped by 11.25 degrees, and prints held_error_mv, the worst difference between the model's held difference and the transistors' (signal less replica, threshold at 0.25 V), read after the bottom plates are grounded again and before eq opens. The held difference is compared because both hold nodes also carry a common kick from the comparator's input pair that depends on both levels, and it cancels at the decision. `make model` runs the bench at every corner, and `make sfdr` draws doc/sfdr_frequency.png (SFDR from 20 MHz to 2.5 GHz) and doc/sfdr_spectrum.png (slow_cold near 200 MHz) from the parameters it left.
+The same bench runs the extracted T/H on 32 samples of a 201.5625 MHz tone, one sample a run with the tone's phase stepped by 11.25 degrees, and prints held_error_mv, the worst difference between the model's held difference and the transistors' (signal less replica, threshold at 0.25 V), read after the bottom plates are grounded again and before eq opens. The held difference is compared because both hold nodes also carry a common kick that depends on both levels, and it cancels at the decision. In a run by hand of model_th's tone points at slow_cold the replica node, held at a DC threshold, moved by 2.3 mV with the signal; the comparator's input pair, which both nodes drive, is the likely path. The gate share is fitted within 0 to 1 together with the bottom-plate instant. The gate's delay after phs_n changes by only about 1 ps over the input range, so the share is loosely set (0 at both slow corners, 0.95 at typ and 0.59 at fast_hot in CI of e10dfd5), while the effective instant that the held value depends on fits the probes within 0.81 ps rms. `make model` runs the bench at every corner, and `make sfdr` draws doc/sfdr_frequency.png (SFDR from 20 MHz to 2.5 GHz) and doc/sfdr_spectrum.png (slow_cold near 200 MHz) from the parameters it left.
 
 ## Wake-up sequencer
 

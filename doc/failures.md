@@ -184,3 +184,6 @@ The rest at slow_cold is a gain error of 0.4 mV and a third harmonic of 0.3 mV. 
 
 ## Planted fault for the model: a tenth of the switch width
 A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried first as the planted fault that must move a model figure. The model gave sfdr_200 of 51.2 dB at slow_cold, still above 48 dB, because the bootstrapped gate keeps Ron's swing over the input range small even at ten times the resistance, and only the agreement row moved (4.4 mV). The planted fault is now the switch's gate wired to off_n instead of the boosted node, which gives 36.1 dB at slow_cold (`signoff sim ... model --corner slow_cold` on a patched copy). Its first run stopped when seed 7's operating point failed at ibias, so model_th now has rshunt of 1e10 ohm, as th_ac has.
+
+## SFDR curve: a coherent record refused as leakage
+`make sfdr` on CI's parameters of e10dfd5 stopped at fast_hot near 300 MHz: the leak check read the tone as 1.8e-4 bins off bin 1 and its leakage of -74.9 dBc as reaching the largest spur at -69.9 dBc. The record is coherent by construction. The sine fit's frequency is pulled by the record's own harmonics, which sit next to a tone in bin 1. Leakage below -66 dBc (an offset under 5e-4 bins) is no longer taken for an off-bin tone, and tests/test_spectrum.py keeps that record as a case. An SFDR above about 66 dB is therefore not proof of coherence.

@@ -37,7 +37,7 @@ xbias ibias vss vbp vdd vss bias
 xclkgen clk pd phi phs eq lat vdd vss clkgen
 xsampler vin vthr vh_sig vh_thr phi phs pd vdd vss sampler
 xcmp vh_sig vh_thr outp outn vbp eq lat vdd vss comparator
-xsr outp outn lat cmp vdd vss sr_latch
+xsr outp outn lat vbp cmp vdd vss sr_latch
 xload load cmp vdd vdd vss sg13g2_and2_1
 
 * WIRE LOADS OF THE FRONT END

@@ -11,7 +11,7 @@ xsampler vin vthr vh_sig vh_thr phi phs pd vdd vss sampler
 
 * COMPARATOR AND OUTPUT LATCH
 xcmp vh_sig vh_thr outp outn vbp eq lat vdd vss comparator
-xsr outp outn lat cmp vdd vss sr_latch
+xsr outp outn lat vbp cmp vdd vss sr_latch
 
 * ESTIMATED WIRE LOADS
 * Phase lines run from clkgen to the T/H drivers, about 150 um of Metal2 each; the hold nodes are short and drawn alike.

@@ -1,4 +1,4 @@
-.subckt sr_latch outp outn lat q vdd vss
+.subckt sr_latch outp outn lat vbp q vdd vss
 
 * CLOCK DELAY
 * Two L=0.3u inverters put ckb mid-rail about 0.2 ns after lat at typ and 0.3 ns at

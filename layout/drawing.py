@@ -3,6 +3,7 @@ import json
 import math
 import os
 import subprocess
+import tempfile
 from collections import defaultdict
 from contextlib import contextmanager
 from dataclasses import dataclass, field
@@ -66,13 +67,17 @@ def generate(kind, **params):
     if not path.exists():
         DEVICES.mkdir(parents=True, exist_ok=True)
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-        env = dict(os.environ, KLAYOUT_PATH=str(kit))
+        part = path.with_name(f"{name}.{os.getpid()}.part.gds")
         command = ["klayout", "-zz", "-r", str(Path(__file__).with_name("pcell.py")),
-                   "-rd", f"kind={kind}", "-rd", f"params={text}", "-rd", f"out={path.with_suffix('.part.gds')}", "-rd", f"name={name}"]
-        done = subprocess.run(command, env=env, capture_output=True, text=True)
-        if done.returncode != 0 or not path.with_suffix(".part.gds").exists():
+                   "-rd", f"kind={kind}", "-rd", f"params={text}", "-rd", f"out={part}", "-rd", f"name={name}"]
+        # The kit's PCell library writes and deletes a fixed file under TMPDIR, so each call gets a
+        # folder of its own, and two layout runs side by side cannot break each other.
+        with tempfile.TemporaryDirectory(prefix="pcell_") as private:
+            env = dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=private)
+            done = subprocess.run(command, env=env, capture_output=True, text=True)
+        if done.returncode != 0 or not part.exists():
             raise RuntimeError(f"KLayout could not draw {kind} {text}: {done.stdout[-400:]}{done.stderr[-400:]}")
-        os.replace(path.with_suffix(".part.gds"), path)
+        os.replace(part, path)
     return name, path
 
 

@@ -5,7 +5,7 @@
 * REFERENCE MIRROR
 xn_ref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 10 uA at gm/ID 7.6, VGS 0.5 V (gmid_nmos_typ, l=1)
 xn_mirror vbp ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp_ref vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u       ; tail unit, gm/ID 14 at 10 uA (gmid_pmos_typ, l=0.5)
+xp_ref vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u     ; tail unit, 0.83 uA/um at 10 uA for a low vdsat
 
 * POWER-DOWN CLAMPS
 xpd_inv pd_n pd vdd vss sg13g2_inv_1

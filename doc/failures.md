@@ -187,3 +187,21 @@ A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried fi
 
 ## SFDR curve: a coherent record refused as leakage
 `make sfdr` on CI's parameters of e10dfd5 stopped at fast_hot near 300 MHz: the leak check read the tone as 1.8e-4 bins off bin 1 and its leakage of -74.9 dBc as reaching the largest spur at -69.9 dBc. The record is coherent by construction. The sine fit's frequency is pulled by the record's own harmonics, which sit next to a tone in bin 1. Leakage below -66 dBc (an offset under 5e-4 bins) is no longer taken for an off-bin tone, and tests/test_spectrum.py keeps that record as a case. An SFDR above about 66 dB is therefore not proof of coherence.
+
+## Preamplifier: gain of 8 at fast_hot
+A 200 uA tail with the 28u pair of the first cut would have put the pair at VSG 0.60 V and the tail out of saturation at slow_cold, so the pair went to 80u/0.2u (the same VSG as 80u/0.3u for half the gate capacitance). With the diode loads and cross pair at their old shape the gain was 6.5 to 7.4 over the corners at 0.25 V, and the loads' output conductance at fast_hot held it there. Raising the cross-to-diode ratio was not open, because ten seeds at slow_cold already lift the loop's ratio to 0.79 at a nominal 0.75. What reached 8.1 at fast_hot was a larger bleeder share at L=2u, in fingers of one width with their mirror, and a 12u bias unit (0.83 uA/um) for a tail that stays saturated at 0.4 V at slow_cold. The share is bounded by the 10 uA floor on the diode loads at slow_cold and 0.45 V, so both figures have little margin (preamp_dc, schematic, at df5ddf8).
+
+## Preamplifier: bleeders switched at the gate
+With 72u/2u bleeders the old scheme, which grounded the bleeder gates at lat and reconnected them to vbn for track, shared about 0.9 pF of gate with vbn's 150 fF. The two bleeder gates were left 4 mV apart after a decision, about 2.4 mV referred to the input, and a 1 mV decision after a full-scale opposite input came out wrong at slow_cold. The bleeders now keep their gates on vbn and are opened at lat by a switch in the drain.
+
+## Preamplifier: vbn during the decision
+With the bleeder gates on vbn, vbn rose by 0.1 V during each decision and took about 10 ns to return, so the outputs sat near 0.07 V at the start of the next track. The losing side's pair device is in triode while the latch holds, and the taps, which share its gate, take about twice their share of the tail. The taps and the mirror diode are now switched off at lat, so vbn holds on the bleeder gates through the decision.
+
+## Preamplifier: finger widths of the mirror
+Bleeders in 2u fingers at L=2u were 36 fingers a side, 94 um of row. In 9u fingers with a 7.8u single-finger mirror the diode loads lost a tenth of their current at slow_cold (7.4 uA instead of 10.7 uA), because the mirror ratio moves with the finger width at this length. The mirror is now one 9u finger like the bleeders, and the taps were widened from 3.5u to 3.95u to set the share.
+
+## Comparator layout: bleeder drains meeting between the rows
+The first drawing of the two bleeder rows, the upper with A and B exchanged, brought both rows' drains to a ka and a kb line in the gap between them. Where a lower A strip faces an upper B strip, the two Metal1 extensions overlapped and shorted ka to kb (LVS). Each row now has its own drain lines above it.
+
+## Comparator layout: the inputs' coupling to the diode gates
+With the taps' B gate line one level lower than A's, the inn line ran 0.35 um above the ga line, and the extracted cell coupled ga to inn with 0.36 fF against 0.16 fF to inp. When ga falls at lat this moved the held difference by about 0.2 mV at slow_cold. The taps' lines are now at one height, ending just past their vias, and ga couples to inp and inn within 0.05 fF. The inputs' total wiring is 23.50 and 23.51 fF, against 4.4 % apart before the shields.

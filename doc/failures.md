@@ -187,3 +187,12 @@ A switch at 0.8u instead of 8u (both halves, schematic and drawing) was tried fi
 
 ## SFDR curve: a coherent record refused as leakage
 `make sfdr` on CI's parameters of e10dfd5 stopped at fast_hot near 300 MHz: the leak check read the tone as 1.8e-4 bins off bin 1 and its leakage of -74.9 dBc as reaching the largest spur at -69.9 dBc. The record is coherent by construction. The sine fit's frequency is pulled by the record's own harmonics, which sit next to a tone in bin 1. Leakage below -66 dBc (an offset under 5e-4 bins) is no longer taken for an off-bin tone, and tests/test_spectrum.py keeps that record as a case. An SFDR above about 66 dB is therefore not proof of coherence.
+
+## kickback: second case of each common mode garbled
+The first draft of the kickback bench passed each case's readings out of its run through a string and rebuilt them with `compose` after `destroy all`. The second case of each common mode then printed a held difference of -3.18 mV for a 1 mV input and 0 ps from eq to lat, with ngspice warning of index limits (`signoff sim ... kickback --corner typ`, working copy on 54977aa). The likely cause is `compose` onto the vector that the first case had left in the const plot, which did not give back the eight readings. This was not isolated further. Each case now works out its figures inside its own run's plot and only updates accumulators made in the const plot before the first run.
+
+## vin_kick: residue read at the next sampling instant itself
+Read where phs_n crosses half the supply, the residue at typ came out at 6.9 mV, because that sample's own phase edges (phs_n falling through the bottom-plate switch into the MIM and the still closed switch) have already moved vin by then. The previous period's disturbance had in fact settled to 7 uV before the next clk edge (`signoff sim ... vin_kick --corner typ`, working copy on 54977aa). The residue is now the largest disturbance over the nanosecond before clk falls at the pin, which comes 0.2 to 0.5 ns before the sampling instant and before any edge of the next sample.
+
+## power_up: one of eight samples inside the judge's band at slow_cold
+The tone was placed so that the eight samples after ready straddled the threshold at least 9 mV away from it at typ's sampling delay. At slow_cold the crossing moved by 1.4 samples, one sample was held 3.9 mV from the threshold, and only seven decisions were judged (`signoff sim ... power_up --corner slow_cold`, working copy on 54977aa). The bench now reads nine samples. The held difference moves by about 23 mV a sample near the crossing, so at most one sample falls inside the 9.4 mV wide band wherever a corner puts the sampling instant.

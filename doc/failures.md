@@ -205,3 +205,11 @@ The first drawing of the two bleeder rows, the upper with A and B exchanged, bro
 
 ## Comparator layout: the inputs' coupling to the diode gates
 With the taps' B gate line one level lower than A's, the inn line ran 0.35 um above the ga line, and the extracted cell coupled ga to inn with 0.36 fF against 0.16 fF to inp. When ga falls at lat this moved the held difference by about 0.2 mV at slow_cold. The taps' lines are now at one height, ending just past their vias, and ga couples to inp and inn within 0.05 fF. The inputs' total wiring is 23.50 and 23.51 fF, against 4.4 % apart before the shields.
+## kickback: second case of each common mode garbled
+The first draft of the kickback bench passed each case's readings out of its run through a string and rebuilt them with `compose` after `destroy all`. The second case of each common mode then printed a held difference of -3.18 mV for a 1 mV input and 0 ps from eq to lat, with ngspice warning of index limits (`signoff sim ... kickback --corner typ`, working copy on 54977aa). The likely cause is `compose` onto the vector that the first case had left in the const plot, which did not give back the eight readings. This was not isolated further. Each case now works out its figures inside its own run's plot and only updates accumulators made in the const plot before the first run.
+
+## vin_kick: residue read at the next sampling instant itself
+Read where phs_n crosses half the supply, the residue at typ came out at 6.9 mV, because that sample's own phase edges (phs_n falling through the bottom-plate switch into the MIM and the still closed switch) have already moved vin by then. The previous period's disturbance had in fact settled to 7 uV before the next clk edge (`signoff sim ... vin_kick --corner typ`, working copy on 54977aa). The residue is now the largest disturbance over the nanosecond before clk falls at the pin, which comes 0.2 to 0.5 ns before the sampling instant and before any edge of the next sample.
+
+## power_up: one of eight samples inside the judge's band at slow_cold
+The tone was placed so that the eight samples after ready straddled the threshold at least 9 mV away from it at typ's sampling delay. At slow_cold the crossing moved by 1.4 samples, one sample was held 3.9 mV from the threshold, and only seven decisions were judged (`signoff sim ... power_up --corner slow_cold`, working copy on 54977aa). The bench now reads nine samples. The held difference moves by about 23 mV a sample near the crossing, so at most one sample falls inside the 9.4 mV wide band wherever a corner puts the sampling instant.

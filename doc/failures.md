@@ -205,6 +205,7 @@ The first drawing of the two bleeder rows, the upper with A and B exchanged, bro
 
 ## Comparator layout: the inputs' coupling to the diode gates
 With the taps' B gate line one level lower than A's, the inn line ran 0.35 um above the ga line, and the extracted cell coupled ga to inn with 0.36 fF against 0.16 fF to inp. When ga falls at lat this moved the held difference by about 0.2 mV at slow_cold. The taps' lines are now at one height, ending just past their vias, and ga couples to inp and inn within 0.05 fF. The inputs' total wiring is 23.50 and 23.51 fF, against 4.4 % apart before the shields.
+
 ## kickback: second case of each common mode garbled
 The first draft of the kickback bench passed each case's readings out of its run through a string and rebuilt them with `compose` after `destroy all`. The second case of each common mode then printed a held difference of -3.18 mV for a 1 mV input and 0 ps from eq to lat, with ngspice warning of index limits (`signoff sim ... kickback --corner typ`, working copy on 54977aa). The likely cause is `compose` onto the vector that the first case had left in the const plot, which did not give back the eight readings. This was not isolated further. Each case now works out its figures inside its own run's plot and only updates accumulators made in the const plot before the first run.
 

@@ -18,8 +18,10 @@ xpb outp inn cs cs sg13_lv_pmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u p
 * Each input carries a dummy of half the pair device's width with drain and source on the
 * opposite output. Off, its two overlap edges give 32 fF from gate to the output, the pair
 * device's own gate-to-drain 31 fF, and both follow the overlap oxide over the corners.
-xna outp inp outp cs sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xnb outn inn outn cs sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* Minimum length, because the overlap does not depend on it and less gate area loads the
+* hold node and couples less when the high latch node turns the dummy on.
+xna outp inp outp cs sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xnb outn inn outn cs sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * TAIL-CURRENT TAPS
 * A 3.95u finger on each input, drains joined, so together they carry 4.7 % of whatever

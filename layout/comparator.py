@@ -8,7 +8,7 @@ from drawing import ROOT, UPPER_PAD, WIRE, Device, Drawing, paired, snap, where 
 # Width (um, all fingers), length (um) and fingers of the devices of blocks/preamp.sp and blocks/latch.sp.
 SIZES = {
     "pair": (80, 0.2, 16),              # xpa, xpb
-    "neutraliser": (40, 0.2, 8),        # xna, xnb
+    "neutraliser": (40, 0.13, 8),       # xna, xnb
     "tap": (3.95, 0.2, 1),              # xta, xtb
     "tail": (240, 0.5, 60),             # xtail
     "load": (16, 0.25, 8),              # xda, xdb

@@ -21,6 +21,7 @@ PRINTED = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
 OWN_SOURCES = {"model": "model", "logic": "Icarus", "flow": "OpenROAD"}
 NOISE_FIGURE = "noise.vn_mv"
 GATE_BULK = ("th_tran", "vgb_max_v")
+POWER_UP_FIGURE = "power_up.errors"
 
 # Every figure is read from clk falling at the pin, except the two that are given after an edge.
 TIMING = [
@@ -405,6 +406,16 @@ def noise_note(lines):
             f"of the window from eq opening to lat, and adds kT/C of both hold nodes.")
 
 
+def power_up_note(lines):
+    chosen = [line for line in lines if line.row.figure == POWER_UP_FIGURE]
+    if not chosen or chosen[0].worst is None:
+        raise DatasheetError(f"the run has no figure {POWER_UP_FIGURE}")
+    line = chosen[0]
+    return (f"pd must be high while vdd ramps, because pd is the wake-up sequencer's only reset. With vdd ramped from 0 "
+            f"in 0.5 us, pd high and clk running, then pd released, the macro made {shown(line.worst)} errors after "
+            f"ready ({line.where}, power_up).")
+
+
 # README PARTS
 def readme_parts(path):
     path = Path(path)
@@ -503,7 +514,7 @@ def build(label, out, build_folder, signoff_folder, pending_path, readme_path, r
         everything += lines
     main_folder = Path(build_folder) / "forhold"
     corners = corner_names(configs["forhold"])
-    notes = [noise_note(everything), gate_bulk_note(main_folder, corners)]
+    notes = [power_up_note(everything), noise_note(everything), gate_bulk_note(main_folder, corners)]
     text = render(label, sections, timing_table(main_folder, corners), notes, readme, Path(out).parent)
     Path(out).write_text(text)
 

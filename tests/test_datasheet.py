@@ -76,6 +76,7 @@ def test_timing_and_notes(tmp_path):
     assert "| lat rises, after eq opens (noise bench, 85 C) | 350 ps | not run | 350 ps | not run |" in timing
     assert "is 1.6 V at fast_hot (vgb_max_v of th_tran)" in text.replace("\n", " ")
     assert "kT/C of both hold nodes" in text
+    assert "pd must be high while vdd ramps" in text
 
 
 # FAILURES

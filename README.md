@@ -80,12 +80,12 @@ make sim-typ        # the main job: the whole macro at the typical corner, and d
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V; pd must be high while vdd ramps |
 | vin | analog in | signal, 0.1 to 0.4 V, from a 50 ohm source |
 | vthr | analog in | threshold, 0.1 to 0.4 V, from a 50 ohm source |
 | ibias | analog in | 10 uA reference current into the pin |
 | clk | in | 50 MHz sampling clock, sampled on the falling edge |
-| pd | in | power-down, high is off, asynchronous |
+| pd | in | power-down, high is off, asynchronous; it is also the wake-up sequencer's only reset |
 | dout | out | 1 when the held vin is above the held vthr, low until ready |
 | ready | out | high once the wake-up count has elapsed after pd falls |
 

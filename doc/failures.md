@@ -214,3 +214,14 @@ Read where phs_n crosses half the supply, the residue at typ came out at 6.9 mV,
 
 ## power_up: one of eight samples inside the judge's band at slow_cold
 The tone was placed so that the eight samples after ready straddled the threshold at least 9 mV away from it at typ's sampling delay. At slow_cold the crossing moved by 1.4 samples, one sample was held 3.9 mV from the threshold, and only seven decisions were judged (`signoff sim ... power_up --corner slow_cold`, working copy on 54977aa). The bench now reads nine samples. The held difference moves by about 23 mV a sample near the crossing, so at most one sample falls inside the 9.4 mV wide band wherever a corner puts the sampling instant.
+
+## kickback: the step on the hold nodes after the decision
+After lat the latch nodes' common mode rises, and through the pair's Cgd and the neutralisers' overlap both hold nodes step up together. The larger step came out at 138 mV on the comparator's schematic at fast_hot (kickback, `signoff sim ... kickback --corner fast_hot`, working copy on df5ddf8 with a scratch SR stage that had a fire net), against a 15 mV budget. Three trials were run at that corner:
+- The preamplifier's n-wells at vdd instead of cs gave 119 mV. The pair's body at vdd raises its threshold and takes headroom at a 0.4 V input, which the tail has little of at slow_cold, so it was not kept.
+- A wider cross pair and wider diode loads, to hold the latch nodes' common mode lower, gave 142 mV.
+- Neutralisers at L=0.13u instead of 0.2u, with the same overlap, gave 124 mV and were kept (efdcb32).
+
+On the extracted comparator the step is 43 mV at slow_cold and 97 mV at fast_hot. The step is a common-mode one and leaves the held difference within 0.011 mV, so it does not touch the decision. It reaches the input pin only when track starts, which vin_kick measures. A remedy needs the latch nodes' common mode held during the decision (a common-mode clamp or a reset of the outputs before the sampler returns to track), which is a larger change to the drawn cell.
+
+## vin_kick: the sampling instant's charge at the pin
+The largest disturbance at vin comes at the sampling instant. About 15 fC is drawn from the input as the switch gate falls, and behind 50 ohm, 1 nH and 0.3 pF it gives 28 to 38 mV over the corners, against 10 mV. The start of track adds 2 to 9 mV and the residue before the next sample is below 0.01 mV (`signoff sim ... vin_kick`, working copy on 54977aa). A trial with the whole dummy switch on off gave 26.5 mV at typ against 28 mV, too little to keep. Most of the charge is the channel's own, so a smaller peak needs a narrower switch (which costs the 2.5 GHz loss) or a buffer ahead of the sampler.

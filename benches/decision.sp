@@ -38,7 +38,7 @@ foreach cm 0.1 0.4
   * ESTIMATE FROM ONE SAMPLE AFTER THE OPERATING POINT
   let low = -10e-3
   let high = 10e-3
-  repeat 10
+  repeat 8
     let middle = (low + high) / 2
     let level = common + middle
     alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
@@ -75,8 +75,8 @@ foreach cm 0.1 0.4
     let held_below = 1
     let held_above = 1
     let step = 0
-    while step le 9
-      if step lt 9
+    while step le 8
+      if step lt 8
         let middle = (low + high) / 2
       else
         let middle = (low + high) / 2 + sign * 1e-3
@@ -110,7 +110,7 @@ foreach cm 0.1 0.4
       meas tran q find v(cmp) at=24.4n
       let above = q gt half
       let cmp_edge = -1
-      if step eq 9
+      if step eq 8
         if sign gt 0
           meas tran cmp_edge when v(cmp)=$&half rise=1 from=21n
         else
@@ -125,7 +125,7 @@ foreach cm 0.1 0.4
       set held_eq = "$&held_eq"
       set delay = "$&cmp_edge $&clk_edge"
       destroy all
-      if step lt 9
+      if step lt 8
         if $above
           let high = middle
           let held_above = $held_eq

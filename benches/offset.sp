@@ -36,7 +36,7 @@ foreach cm 0.1 0.25 0.4
   let common = $cm
   let low = -window
   let high = window
-  repeat 14
+  repeat 12
     let middle = (low + high) / 2
     let level = common + middle
     alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]

@@ -65,7 +65,7 @@ alter @vclk[pulse] = [ $vdd_level 0 10e-9 50e-12 50e-12 9.95e-9 20e-9 ]
 alter @vpd[pwl] = [ 0 $vdd_level 9e-9 $vdd_level 9.05e-9 0 1e-6 0 ]
 let low = settled - 3e-3
 let high = settled + 3e-3
-repeat 8
+repeat 7
   let middle = (low + high) / 2
   let level = common + middle
   alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
@@ -84,7 +84,7 @@ end
 let at_ready = (low + high) / 2
 
 * A trip point at the edge of either search window was not found.
-let found = (abs(settled) lt 49.5e-3) & (abs(at_ready - settled) lt 2.98e-3)
+let found = (abs(settled) lt 49.5e-3) & (abs(at_ready - settled) lt 2.97e-3)
 if found
   let offset_error_mv = abs(at_ready - settled) * 1e3
   let settled_mv = settled * 1e3

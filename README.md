@@ -45,12 +45,11 @@ All figures below are from one run of `.ci/run` on a clean clone of commit e10df
 | worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 5.099 ns | slow | | | met |
 | worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.181 ns | fast | | | met |
 
-Margins are taken against the limit at the worst corner. The model's rows come from forhold/model.py with parameters that the model bench took from the extracted sampler and comparator at each corner (Error model, below). Near 200 MHz the SFDR at the slow corners is set by Ron's swing over the input range: with that term alone the model gives 55.4 dB at slow_hot, and with every term 54.2 dB. doc/sfdr_frequency.png shows that the slow corners fall below 48 dB above about 450 MHz (slow_hot) and 600 MHz (slow_cold), which no row holds. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
+Margins are taken against the limit at the worst corner. The model's rows come from forhold/model.py with parameters that the model bench took from the extracted sampler and comparator at each corner (Error model, below). The sampling instant's shift with the level, k, is 17.7 ps/V at slow_cold (th_tran). The architecture document (Linearity near 200 MHz) splits it into about 3.7 ps/V of RC lag in track and about 14 ps/V from the sampling event itself, where the gate's fall reaches the switch's turn-off point (vin plus a threshold that rises with vin) at a level-dependent time. The model bench's own ramps, read in track 0.1 ns before clk falls, put the lag at 37.0 ps at 0.1 V and 42.7 ps at 0.4 V at slow_cold, about 19 ps/V (model bench at slow_cold, working copy on aae85a6), so this reading does not reproduce the split. The transistors' own 201.5625 MHz record holds a second harmonic 3 to 5 dB above the model's at the slow corners (design review, third round, finding 19), so Ron's swing alone does not set the SFDR there, and the model does not yet carry the sampling event's share. doc/sfdr_frequency.png shows that the slow corners fall below 48 dB above about 450 MHz (slow_hot) and 600 MHz (slow_cold), which no row holds. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
 
 Not met, and on the open list:
 - The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.350 V at typ and 1.473 V at fast_hot. Logic nodes of the phase drivers, the kit's delay cell among them, are kicked about 0.1 V beyond the rails by fast edges, and at fast_hot the supply is itself 1.32 V. Three attempts are recorded in Design failures ("Sampler: device voltages beyond the rails"). The boosted devices stay within 1.32 V; gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
 - The power-down current, a stretch row, is 1.136 uA at fast_hot against 1 uA.
-- The preamplifier's gain is 4.435 to 4.532 over the corners, against the specification's "near 10". No row holds it. The bleeders take a fixed share of the tail so that each diode load keeps at least 10 uA over the held range at slow_cold, which cost gain.
 
 CI took 4616 s against an aim of 30 minutes. The whole-macro configuration's rows took 3502 s on eight cores, where sim_typ and the 16 wake-up offset runs are the longest, and its planted faults 838 s, most of it the model bench at both slow corners for switch_gate_off_n. The model bench takes about 12 minutes a corner on one core.
 

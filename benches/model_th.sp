@@ -96,15 +96,22 @@ while run lt runs
   meas tran clk_fall when v(clk)=$&half_supply fall=1
   meas tran phs_fall when v(xsampler.phs_n)=$&half_supply fall=1
   meas tran gate_fall when drive=$&half_supply fall=1
-  meas tran phs_rise when v(xsampler.phs_n)=$&half_supply rise=1
+  meas tran phs_rise when v(xsampler.phs_n)=$&half_supply rise=1 td=$&phs_fall
   meas tran eq_fall when v(eq)=$&half_supply fall=1
   if clk_fall lt 0 | phs_fall lt 0 | gate_fall lt 0 | phs_rise lt 0 | eq_fall lt 0
     echo "error: edge missing in run $&run"
     quit 1
   end
 
-  * HELD VALUES, READ AFTER THE BOTTOM PLATES ARE GROUNDED AGAIN AND BEFORE EQ OPENS
-  let t_read = (phs_rise + eq_fall) / 2
+  * HELD VALUES, READ AS EQ STARTS TO OPEN
+  * clkgen opens eq only once the bottom plates have settled, so the held values are final here.
+  let eq_high = v(vdd)[0] * 0.9
+  let t_read = -1
+  meas tran t_read when v(eq)=$&eq_high fall=1 td=$&phs_fall
+  if t_read lt 0
+    echo "error: eq edge missing in run $&run"
+    quit 1
+  end
   let held_sig = -1
   let held_thr = -1
   meas tran held_sig find v(vh_sig) at=$&t_read

@@ -1,17 +1,28 @@
-* Sampling-phase generator: a is high while clk is low and the macro is awake.
-* pd forces the rest state (phi and lat low, phs and eq high): the switches stay open and the
-* boost capacitors charged.
 .subckt clkgen clk pd phi phs eq lat vdd vss
 
 * INPUT AND POWER-DOWN GATING
-xgate a clk pd vdd vss sg13g2_nor2_2              ; drives only the phs and phi gates
+* a is high while clk is low and the macro is awake.
+* A NOR of its own with a wide PMOS stack, because a's rise sets the sampling instant and a drives
+* the phs stage's 20u of gate. The kit's NOR2_2 took 0.27 ns to raise a at slow_cold.
+xgate_pa a_p pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xgate_pb a clk a_p vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xgate_na a clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgate_nb a pd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xgate_inv a_n a vdd vss sg13g2_inv_2              ; drives the slower eq and lat paths
 
-* PHS: LOW FROM A RISING UNTIL ONE DELAY CELL LATER
-xphs_dly phs_d a vdd vss sg13g2_dlygate4sd1_1      ; 0.12 ns typ, 0.19 ns slow_cold (tables/delaycell_*.csv)
-xphs_inv phs_dn phs_d vdd vss sg13g2_inv_1
-xphs_nand phs_n a phs_dn vdd vss sg13g2_nand2_2
-xphs_drv phs phs_n vdd vss sg13g2_buf_8           ; thdrv's input (about 130 fF) and its wire
+* PULSE END
+xpulse_1 pulse_1 a vdd vss sg13g2_inv_2
+xpulse_2 pulse_2 pulse_1 vdd vss sg13g2_inv_2
+xpulse_3 a_dn pulse_2 vdd vss sg13g2_inv_4
+
+* PHS: LOW FROM A RISING UNTIL A_DN FALLS
+* One NAND stage drives thdrv directly, one stage fewer than a NAND and a buffer. a is low in
+* power-down, so phs rests high there and the bottom plates stay grounded. Held low in power-down,
+* the floating bottom plates cost the operating point at slow_cold.
+xphs_na phs a phs_m vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xphs_nb phs_m a_dn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xphs_pa phs a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xphs_pb phs a_dn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u    ; ends the pulse
 
 * PHI: LOW FROM A RISING UNTIL LAT HAS FALLEN, AND IN POWER-DOWN
 * pd_late holds phi low for a delay cell after pd falls, so that a, rising with pd falling while
@@ -23,15 +34,17 @@ xphi_drv phi phi_2 vdd vss sg13g2_inv_2              ; only thdrv's small phi ch
 * thdrv opens the switches from phs_n and uses phi only to end the hold, so phi's fall needs only
 * to land inside the bottom-plate pulse.
 
-* EQ: OPENS AFTER PHS HAS RISEN AT THE BOTTOM-PLATE SWITCHES
-xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1      ; 0.17 ns typ, 0.25 ns slow_cold (tables/delaycell_*.csv)
-* eq falls 21 ps (slow_cold) to 34 ps (slow_hot) after phs_n has risen at the bottom-plate switches.
+* EQ: OPENS ONCE THE BOTTOM PLATES HAVE SETTLED
+* eq starts to fall 68 ps (slow_cold) and 43 ps (fast_hot) after the held difference has settled
+* within 0.1 mV. Timed from the pulse end through a NAND, eq opened later, and the whole front end's
+* operating point failed at slow_cold for some input levels, so eq and lat keep their own chains.
+xeq_dly eq_d a_n vdd vss sg13g2_dlygate4sd2_1
 xeq_buf1 eq_b1 eq_d vdd vss sg13g2_buf_1
 xeq_buf2 eq_b2 eq_b1 vdd vss sg13g2_buf_1
 xeq_drv eq eq_b2 vdd vss sg13g2_buf_2
 
-* LAT: RISES 0.35 TO 0.55 NS AFTER EQ OPENS, FALLS WITH CLK RISING
-xlat_dly1 lat_d1 a_n vdd vss sg13g2_dlygate4sd3_1  ; 0.36 ns typ, 0.45 ns slow_cold, the decision budget's largest share
+* LAT: RISES ABOUT 0.37 NS AFTER EQ OPENS AT SLOW_COLD, FALLS WITH CLK RISING
+xlat_dly1 lat_d1 a_n vdd vss sg13g2_dlygate4sd3_1  ; the decision budget's largest share
 xlat_dly2 lat_d2 lat_d1 vdd vss sg13g2_dlygate4sd2_1
 xlat_nor lat_1 a_n lat_d2 vdd vss sg13g2_nor2_2
 xlat_drv lat lat_1 vdd vss sg13g2_buf_4

@@ -95,14 +95,16 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 
 | Event | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| phs_n falls at the bottom-plate switches (sampling instant) | 0.31 ns | 0.50 ns | 0.49 ns | 0.22 ns |
-| boosted gate falls (gap after phs_n) | +38 ps | +58 ps | +59 ps | +27 ps |
-| phs_n rises, bottom plates grounded again | 0.49 ns | 0.78 ns | 0.77 ns | 0.34 ns |
-| eq opens | 0.52 ns | 0.80 ns | 0.81 ns | 0.37 ns |
-| lat rises (eq plus the noise bench's window, at 85 C) | eq + 346 ps | not run | eq + 472 ps | not run |
-| cmp valid (decision bench, 1 mV after a full-scale opposite input) | 1.43 ns | 2.29 ns | 2.24 ns | 1.07 ns |
+| phs_n falls at the bottom-plate switches (sampling instant) | 0.14 ns | 0.21 ns | 0.21 ns | 0.10 ns |
+| boosted gate falls (gap after phs_n) | +37 ps | +58 ps | +59 ps | +27 ps |
+| phs_n rises, bottom plates grounded again | 0.29 ns | 0.46 ns | 0.46 ns | 0.21 ns |
+| held difference settled within 0.1 mV (after phs_n rises) | +92 ps | +150 ps | +145 ps | +63 ps |
+| eq starts to open (after the held difference has settled) | +48 ps | +60 ps | +73 ps | +43 ps |
+| eq opens | 0.46 ns | 0.70 ns | 0.71 ns | 0.33 ns |
+| lat rises | eq + 285 ps | eq + 368 ps | eq + 433 ps | eq + 251 ps |
+| cmp valid (decision bench, 1 mV after a full-scale opposite input, previous clkgen) | 1.43 ns | 2.29 ns | 2.24 ns | 1.07 ns |
 
-Times are from clk falling at the pin, read from th_tran (the bottom-plate edge phs_n, the boosted gate's fall, eq) and noise (lat) of the same CI run, and decision (cmp valid). In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
+Times are from clk falling at the pin. All but the last row are read from th_tran at each corner. The cmp row is from the decision bench before clkgen's phs path was shortened, and it has not been rerun. eq starts to open when it falls through 0.9 of the supply, and it opens at half the supply. th_tran takes the held difference as settled once it stays within 0.1 mV of its value as eq starts to open, worst of the DC runs, and reads every held value from then on. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
 
 ## Error model
 

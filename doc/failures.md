@@ -214,3 +214,24 @@ Read where phs_n crosses half the supply, the residue at typ came out at 6.9 mV,
 
 ## power_up: one of eight samples inside the judge's band at slow_cold
 The tone was placed so that the eight samples after ready straddled the threshold at least 9 mV away from it at typ's sampling delay. At slow_cold the crossing moved by 1.4 samples, one sample was held 3.9 mV from the threshold, and only seven decisions were judged (`signoff sim ... power_up --corner slow_cold`, working copy on 54977aa). The bench now reads nine samples. The held difference moves by about 23 mV a sample near the crossing, so at most one sample falls inside the 9.4 mV wide band wherever a corner puts the sampling instant.
+
+## clkgen: a faster phs path
+clkgen took 0.50 ns from clk falling at the pin to phs_n falling at slow_cold, through six stages (NOR2, NAND2, BUF_8 and thdrv's two), and eq opened at 0.80 ns inside the bottom plates' regrounding. The phs stage is now one NAND of own devices that drives thdrv directly, behind an own NOR on clk and pd, and phs_n falls at 0.21 ns. The attempts on the way were run by hand on th_tran's circuit with the extracted sampler (working copy on 7e7c403):
+- The pulse's end from a single INV_4: the pulse collapsed into a runt at slow_cold and phs_n never fell.
+- The kit's NOR2_2 ahead of the single phs stage: a rose 0.27 ns after clk at slow_cold under the stage's gate load, and phs_n fell at 0.59 ns.
+- Start and stop NANDs gated by an inverted pd: fast at fast_hot, but no operating point at slow_cold.
+- eq and lat timed from the pulse's end (a delay cell and a NAND for eq, lat a delay cell after eq): eq opened 0.63 ns after clk at slow_cold with one inverter after the delay cell, and with three the front end's operating point failed at slow_cold in th_tran for some input levels (trouble with node ibias). Bisecting the netlist by hand showed the new eq and lat chains as the cause, though the mechanism was not found. eq and lat keep their own chains from a_n.
+
+eq now opens 0.70 ns after clk at slow_cold, not 0.5 ns. thdrv's rising edge lags phs by about 0.17 ns at slow_cold against 0.08 ns for its falling edge, which stretches the bottom-plate pulse to about 0.25 ns, and the regrounding then takes up to 0.1 ns to settle within 0.1 mV. Reaching 0.5 ns needs a faster rising edge in thdrv, which is in the drawn sampler.
+
+## clkgen: phs held low in power-down
+With phs held low in power-down (an AOI stage with pd), pd gave 1.06 uA at fast_hot (1.14 uA before) and 0.046 uA at slow_cold, and pd_node_vdd_ratio 1.0003 at both (`signoff sim ... pd`, working copy on 7e7c403). The saving was smaller than the 0.92 uA trial, because the AOI's pd device and the wide NOR stack leak about 0.09 uA more than the old gates at fast_hot. With the bottom plates floating in power-down, th_tran's operating point then failed at slow_cold (trouble with node ibias), as the floating hold nodes once did. phs rests high in power-down again. A rest device on each bottom plate, as on the hold nodes, would let phs rest low, and that is a change to the drawn sampler. With phs high in power-down and the shorter phs path, pd gives 1.23 uA at fast_hot (1.14 uA before), because the wide PMOS stack of the input NOR and the phs NAND leak more than the kit gates they replace, and 0.04 uA at slow_cold, with pd_node_vdd_ratio 1.0003 at both (`signoff sim ... pd`, working copy on 7e7c403).
+
+## th_tran: settled reads and the 2.5 GHz loss at slow_hot
+th_tran read its pedestal, k and the 2.5 GHz loss halfway between phs_n rising and eq opening, inside the regrounding step at the slow corners. Each DC run now finds when the held difference has settled within 0.1 mV of its value as eq starts to open, and the ramp and tone runs are read at the latest of those times, because the input keeps moving the hold nodes through the open switches. Read that way the held amplitude at 2.5 GHz is 3.39 dB down at slow_hot and 3.07 dB at slow_cold against 3 dB (th_tran at both corners, working copy on 7e7c403 with the new clkgen). The fix belongs in the sampler. Two trials on the gap between phs_n and the boosted gate were run by hand with the sampler's schematic at slow_hot (DC run, 0.25 and 0.4 V):
+- xoff_pa widened from 64u to 96u: the gap went from 49.7 to 46.1 ps.
+- xpull and xcascode doubled to 48u: 52.0 ps, because off then carries more gate.
+Neither moves the gap enough to bring the loss under 3 dB, so the sampler and its drawing were not changed, and the row is on the open list.
+
+## Sampler: boosted devices above 1.32 V at fast_hot
+th_tran now checks every MOS of both th cells and thdrv, the kit delay cell's inner nodes included. At fast_hot every device but the two switch halves and xinput of each cell exceeds 1.32 V, the boosted ones by 20 to 85 mV (xlink 1.369 V, xlink_na 1.386 V, xpull 1.368 V, xdummy_b 1.366 V), and the delay cell's inner nodes give the largest figure (xp2, 1.509 V). At typ only off_n's two loads and the delay cell exceed it (1.35 to 1.37 V), and the slow corners stay at 1.26 V or below (th_tran, all four corners, working copy on 7e7c403). One attempt on the boosted devices was run by hand with the sampler's schematic at fast_hot: a 24 fF MIM on off, as off_n has, to damp off's overshoot above vdd. off's peak went from 1.375 to 1.374 V, xdummy_a's gate to source from 1.349 to 1.346 V, link to boost stayed at 1.398 V, and the gap grew by 1.1 ps. off's overshoot does not come from a fast edge of its own, and the MIM was not kept.

@@ -14,6 +14,8 @@ SAMPLES = 3
 
 
 def passing(entry):
+    if "max" in entry and "min" in entry:
+        return (entry["min"] + entry["max"]) / 2
     if "max" in entry:
         return entry["max"] * 0.5
     return entry["min"] * 1.5 if entry["min"] > 0 else 1.0

@@ -214,3 +214,9 @@ Read where phs_n crosses half the supply, the residue at typ came out at 6.9 mV,
 
 ## power_up: one of eight samples inside the judge's band at slow_cold
 The tone was placed so that the eight samples after ready straddled the threshold at least 9 mV away from it at typ's sampling delay. At slow_cold the crossing moved by 1.4 samples, one sample was held 3.9 mV from the threshold, and only seven decisions were judged (`signoff sim ... power_up --corner slow_cold`, working copy on 54977aa). The bench now reads nine samples. The held difference moves by about 23 mV a sample near the crossing, so at most one sample falls inside the 9.4 mV wide band wherever a corner puts the sampling instant.
+
+## SR stage: the ramp-fired draft fired too late
+The first ramp-fired stage discharged a 6 fF ramp with 20 uA from an 8u/1u mirror device. It fired 0.92 ns after lat at typ (kickback, typ, working copy on 7e7c403) and 1.05 ns at slow_hot (hand run of the same netlist), far past the 0.5 to 0.55 ns budgeted from lat to the SR stage. The ramp's capacitance was mostly the wide L=1u device's own overlap and junction, so doubling it to 16u moved fire by only 50 ps (0.87 ns at typ, sr_offset on the same working copy). The local diode is now 1u/1u and the ramp device 3u/1u at 30 uA, which fires 0.55 ns after lat at typ and 0.63 ns at slow_hot (sr_offset, working copy on 7e7c403).
+
+## SR stage: its own offset is too large for firing at 0.55 ns
+At 0.55 ns after lat the latch has grown the difference only 5.5 times at typ (5.4 at slow_hot), and the gain from the comparator input to the latch nodes is 16. The stage's own offset is 17 to 22 mV rms at its inputs over the ten seeded copies, so 1.07 mV referred at typ against 0.3 mV (sr_offset, typ, working copy on 7e7c403). Cross pairs of 2u/0.25u (PMOS) and 1u/0.25u (NMOS) gave 13 to 26 mV, and 4u/0.5u for both gave 17 to 22 mV, so the cross pairs are not the main contributor. Not resolved. The next step is to draw mismatch on one device pair at a time in the bench's copies and find the dominant one.

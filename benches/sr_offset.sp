@@ -201,8 +201,24 @@ foreach cm 0.1 0.25 0.4
   end
 
   * SR STAGE OFFSET AT THE LATCH COMMON MODE AT FIRE
-  * Bisection on each copy's own input difference at once.
+  * Bisection on each copy's own input difference at once. The stage resolves slowly near its
+  * trip point, up to 1.6 ns after lat at slow_hot with 1 mV at the comparator input, so q is
+  * read at 3.6 ns. A first run at the full window must put every copy high.
   alter vcm_b dc = $&cm_fire
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    let middle = window / 2
+    alter vp$k dc = $&middle
+    alter vn$k dc = $&middle
+  end
+  tran 2p 3.6n 0 10p
+  let half = v(vdd)[0] / 2
+  let last = length(time) - 1
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    if v(q$k)[last] lt 0.9 * v(vdd)[0]
+      let bad = 1
+    end
+  end
+  destroy all
   foreach k 1 2 3 4 5 6 7 8 9 10
     let low$k = -window
     let high$k = window
@@ -213,7 +229,7 @@ foreach cm 0.1 0.25 0.4
       alter vp$k dc = $&middle
       alter vn$k dc = $&middle
     end
-    tran 2p 1.7n 0 10p
+    tran 2p 3.6n 0 10p
     let half = v(vdd)[0] / 2
     let last = length(time) - 1
     foreach k 1 2 3 4 5 6 7 8 9 10
@@ -260,7 +276,7 @@ if bad = 0
   echo "sr_offset_referred_mv = $&sr_offset_referred_mv"
   echo "worst case at held common mode $&gain_cm V"
 else
-  echo "sr_offset: a growth, firing edge or SR trip point was not found"
+  echo "sr_offset: a growth, firing edge, SR decision or SR trip point was not found"
   quit 1
 end
 .endc

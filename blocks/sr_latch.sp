@@ -4,7 +4,7 @@
 * A tail unit on vbp feeds an NMOS diode here, so the ramp's drain swing kicks a local gate
 * line and never the preamp tail's.
 xrrep vbn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u   ; tail unit, 10 uA
-xrdio vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; 1u, so the ramp device stays narrow
+xrdio vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; narrow, so the ramp device is narrow
 xrbyp vbn vss cap_cmim w=6u l=6u                                                           ; 54 fF against the ramp's kick
 
 * FIRING RAMP
@@ -22,19 +22,19 @@ xrcap ramp vss cap_cmim w=2u l=2u                                               
 * that point grows with vdd and temperature, as the latch's time constant does.
 xf1p fire ramp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xf1n fire ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf2p firen fire vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; tail and four precharge gates
-xf2n firen fire vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf2p firen fire vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; tail and four precharge gates
+xf2n firen fire vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CLOCKED INPUT STAGE
 * PMOS inputs, because the latch nodes sit at 0.2 to 0.7 V. The lower gate wins, so sb rises
 * when outn is below outp, which is v(vin) > v(vthr). Every PMOS in the input path has its
 * body on its own source.
-xtl ts firen vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xia da outp ts ts sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 2 um2, 1.6 mV of threshold spread
-xib db outn ts ts sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xca sa sb da da sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; cross pairs at the inputs' area
-xcb sb sa db db sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xna sa sb vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtl ts firen vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xia da outp ts ts sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.7u pd=16.7u             ; 2 um2 and 1.6 mV of threshold spread. At L=0.5u it resolved 80 ps later
+xib db outn ts ts sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xca sa sb da da sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the cross pairs' spread reaches the inputs at about 1.3 times
+xcb sb sa db db sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xna sa sb vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; 2 um2, the largest share at fast_hot
 xnb sb sa vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PRECHARGE TO VSS

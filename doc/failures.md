@@ -218,5 +218,11 @@ The tone was placed so that the eight samples after ready straddled the threshol
 ## SR stage: the ramp-fired draft fired too late
 The first ramp-fired stage discharged a 6 fF ramp with 20 uA from an 8u/1u mirror device. It fired 0.92 ns after lat at typ (kickback, typ, working copy on 7e7c403) and 1.05 ns at slow_hot (hand run of the same netlist), far past the 0.5 to 0.55 ns budgeted from lat to the SR stage. The ramp's capacitance was mostly the wide L=1u device's own overlap and junction, so doubling it to 16u moved fire by only 50 ps (0.87 ns at typ, sr_offset on the same working copy). The local diode is now 1u/1u and the ramp device 3u/1u at 30 uA, which fires 0.55 ns after lat at typ and 0.63 ns at slow_hot (sr_offset, working copy on 7e7c403).
 
-## SR stage: its own offset is too large for firing at 0.55 ns
-At 0.55 ns after lat the latch has grown the difference only 5.5 times at typ (5.4 at slow_hot), and the gain from the comparator input to the latch nodes is 16. The stage's own offset is 17 to 22 mV rms at its inputs over the ten seeded copies, so 1.07 mV referred at typ against 0.3 mV (sr_offset, typ, working copy on 7e7c403). Cross pairs of 2u/0.25u (PMOS) and 1u/0.25u (NMOS) gave 13 to 26 mV, and 4u/0.5u for both gave 17 to 22 mV, so the cross pairs are not the main contributor. Not resolved. The next step is to draw mismatch on one device pair at a time in the bench's copies and find the dominant one.
+## SR stage: large cross pairs never resolved in time
+With 4u/0.5u cross pairs on the first ramp-fired stage, the bench's ten copies had not decided when q was read 0.9 ns after lat, so the 13 to 26 mV rms it printed at their inputs was the copies' initial state, not an offset (sr_offset, typ, working copy on 7e7c403). Read at 3 ns, the unmismatched copy tripped at -13.8 mV, and a 10 mV threshold shift on an off precharge device moved the trip by tens of millivolts. Both output nodes charged to about 0.4 V together and then separated only slowly, and buffers with a higher threshold (2u/0.13u PMOS, 0.5u/0.5u NMOS) did not help. The stage now has 8u/0.25u inputs, an 8u tail, 4u/0.25u PMOS and 4u/0.5u NMOS cross pairs and 1u buffers, and the bench reads q at 3.6 ns and refuses a copy that has not reached a rail. Its unmismatched copy trips within 0.02 mV, and the input pair, the two cross pairs and nothing else move the trip.
+
+## SR stage: slow to resolve with inputs of L=0.25u or more
+The stage that meets its offset decides slowly. With 1 mV at the comparator input, q rose 1.19 ns after lat at typ and 1.62 ns at slow_hot (hand runs with the extracted comparator, working copy on 261922c), against 0.58 ns at typ for the minimum-length stage of 7e7c403. Of this, about 0.1 ns is fire to the tail, 0.15 ns charges both output nodes to the NMOS threshold, and the rest is regeneration from a small difference. At the slow corners the inputs see only about 0.58 V from source to gate, because the latch nodes sit near 0.47 V. Inputs of L=0.5u were 80 ps slower again at typ, and a larger input pair or tail did not speed it up. Not resolved.
+
+## SR stage: referred offset at fast_hot
+The ramp fires 0.55 ns after lat at fast_hot and 0.70 ns at slow_hot, while the latch grows more slowly at fast_hot over the same stretch, so at fire the difference has grown only 4.5 times there and the gain from the comparator input is 11.7. The stage's own offset is 10.9 mV rms at its inputs at fast_hot (3.9 mV at slow_hot), because the latch nodes sit at 0.38 V and the NMOS cross pair's share grows to about 1.9 times its threshold spread. This gives 0.94 mV referred against 0.3 mV (sr_offset, fast_hot, working copy on 261922c). A larger ramp capacitance would fire later at fast_hot, but slow_hot would move past 0.7 ns as well. Not resolved.

@@ -231,4 +231,4 @@ The ramp fires 0.55 ns after lat at fast_hot and 0.70 ns at slow_hot, while the 
 With the ramp-fired stage of 8u/0.25u inputs, decision gave 2.70 to 2.92 ns at slow_cold, and one of the four cases (held common mode 0.4 V, 1 mV below the trip point after a full-scale input above it) had no cmp edge within 3 ns of clk. At slow_hot the two rising cases took 2.78 and 2.88 ns and neither falling case gave an edge (decision at slow_cold and slow_hot, commit e6fcd4d). The stage of 7e7c403 gave 2.29 ns at slow_cold against the same 2.5 ns limit. Fire alone is 0.69 ns after lat at slow_hot against about 0.3 ns before, and the stage then takes about 0.9 ns more. On ideal inputs at slow_hot a 1 mV difference after a decision of the other sign needed 2.7 ns from lat to flip q, so the missing edges are slow decisions, not a stuck latch (hand run of the stage with ideal inputs, commit e6fcd4d). Cross pairs at minimum length (2u/0.13u) brought lat to q at slow_hot from 1.62 ns to 1.36 ns, against 0.98 ns for the old stage, and would roughly triple the NMOS pair's share of the offset at fast_hot. Not resolved. A stage that resolves within the 0.3 ns budgeted after firing needs another topology, not resizing of this one.
 
 ## kickback at slow_hot: wrong decision
-kickback at slow_hot stopped with a wrong decision at 1 mV, held common mode 0.1 V, falling direction (kickback, slow_hot, commit e6fcd4d). This is the same slow decision as in decision at slow_hot, where the stage had not flipped q when the bench read it. typ and fast_hot ran (held change 0.0080 and 0.0076 mV, post step 70.4 and 96.8 mV). Not resolved.
+kickback at slow_hot stopped with a wrong decision at 1 mV, held common mode 0.1 V, falling direction (kickback, slow_hot, commit e6fcd4d). This is the same slow decision as in decision at slow_hot, where the stage had not flipped q when the bench read it. typ, slow_cold and fast_hot ran (held change 0.0080, 0.0167 and 0.0076 mV, post step 70.4, 43.6 and 96.8 mV). Not resolved.

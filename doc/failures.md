@@ -247,3 +247,21 @@ Neither moves the gap enough to bring the loss under 3 dB, so the sampler and it
 ## Sampler: boosted devices above 1.32 V at fast_hot
 th_tran now checks every MOS of both th cells and thdrv, the kit delay cell's inner nodes included. At fast_hot every device but the two switch halves and xinput of each cell exceeds 1.32 V, the boosted ones by 20 to 85 mV (xlink 1.369 V, xlink_na 1.386 V, xpull 1.368 V, xdummy_b 1.366 V), and the delay cell's inner nodes give the largest figure (xp2, 1.509 V). At typ only off_n's two loads and the delay cell exceed it (1.35 to 1.37 V), and the slow corners stay at 1.26 V or below (th_tran, all four corners, working copy on 7e7c403). One attempt on the boosted devices was run by hand with the sampler's schematic at fast_hot: a 24 fF MIM on off, as off_n has, to damp off's overshoot above vdd. off's peak went from 1.375 to 1.374 V, xdummy_a's gate to source from 1.349 to 1.346 V, link to boost stayed at 1.398 V, and the gap grew by 1.1 ps. off's overshoot does not come from a fast edge of its own, and the MIM was not kept.
 
+
+## SR stage: the ramp-fired draft fired too late
+The first ramp-fired stage discharged a 6 fF ramp with 20 uA from an 8u/1u mirror device. It fired 0.92 ns after lat at typ (kickback, typ, working copy on 7e7c403) and 1.05 ns at slow_hot (hand run of the same netlist), far past the 0.5 to 0.55 ns budgeted from lat to the SR stage. The ramp's capacitance was mostly the wide L=1u device's own overlap and junction, so doubling it to 16u moved fire by only 50 ps (0.87 ns at typ, sr_offset on the same working copy). The local diode is now 1u/1u and the ramp device 3u/1u at 30 uA, which fires 0.55 ns after lat at typ and 0.63 ns at slow_hot (sr_offset, working copy on 7e7c403).
+
+## SR stage: large cross pairs never resolved in time
+With 4u/0.5u cross pairs on the first ramp-fired stage, the bench's ten copies had not decided when q was read 0.9 ns after lat, so the 13 to 26 mV rms it printed at their inputs was the copies' initial state, not an offset (sr_offset, typ, working copy on 7e7c403). Read at 3 ns, the unmismatched copy tripped at -13.8 mV, and a 10 mV threshold shift on an off precharge device moved the trip by tens of millivolts. Both output nodes charged to about 0.4 V together and then separated only slowly, and buffers with a higher threshold (2u/0.13u PMOS, 0.5u/0.5u NMOS) did not help. The stage now has 8u/0.25u inputs, an 8u tail, 4u/0.25u PMOS and 4u/0.5u NMOS cross pairs and 1u buffers, and the bench reads q at 3.6 ns and refuses a copy that has not reached a rail. Its unmismatched copy trips within 0.02 mV, and the input pair, the two cross pairs and nothing else move the trip.
+
+## SR stage: slow to resolve with inputs of L=0.25u or more
+The stage that meets its offset decides slowly. With 1 mV at the comparator input, q rose 1.19 ns after lat at typ and 1.62 ns at slow_hot (hand runs with the extracted comparator, working copy on 261922c), against 0.58 ns at typ for the minimum-length stage of 7e7c403. Of this, about 0.1 ns is fire to the tail, 0.15 ns charges both output nodes to the NMOS threshold, and the rest is regeneration from a small difference. At the slow corners the inputs see only about 0.58 V from source to gate, because the latch nodes sit near 0.47 V. Inputs of L=0.5u were 80 ps slower again at typ, and a larger input pair or tail did not speed it up. Not resolved.
+
+## SR stage: referred offset at fast_hot
+The ramp fires 0.55 ns after lat at fast_hot and 0.70 ns at slow_hot, while the latch grows more slowly at fast_hot over the same stretch, so at fire the difference has grown only 4.5 times there and the gain from the comparator input is 11.7. The stage's own offset is 10.9 mV rms at its inputs at fast_hot (3.9 mV at slow_hot), because the latch nodes sit at 0.38 V and the NMOS cross pair's share grows to about 1.9 times its threshold spread. This gives 0.94 mV referred against 0.3 mV (sr_offset, fast_hot, working copy on 261922c). A larger ramp capacitance would fire later at fast_hot, but slow_hot would move past 0.7 ns as well. Not resolved.
+
+## SR stage: decision time at the slow corners
+With the ramp-fired stage of 8u/0.25u inputs, decision gave 2.70 to 2.92 ns at slow_cold, and one of the four cases (held common mode 0.4 V, 1 mV below the trip point after a full-scale input above it) had no cmp edge within 3 ns of clk. At slow_hot the two rising cases took 2.78 and 2.88 ns and neither falling case gave an edge (decision at slow_cold and slow_hot, commit e6fcd4d). The stage of 7e7c403 gave 2.29 ns at slow_cold against the same 2.5 ns limit. Fire alone is 0.69 ns after lat at slow_hot against about 0.3 ns before, and the stage then takes about 0.9 ns more. On ideal inputs at slow_hot a 1 mV difference after a decision of the other sign needed 2.7 ns from lat to flip q, so the missing edges are slow decisions, not a stuck latch (hand run of the stage with ideal inputs, commit e6fcd4d). Cross pairs at minimum length (2u/0.13u) brought lat to q at slow_hot from 1.62 ns to 1.36 ns, against 0.98 ns for the old stage, and would roughly triple the NMOS pair's share of the offset at fast_hot. Not resolved. A stage that resolves within the 0.3 ns budgeted after firing needs another topology, not resizing of this one.
+
+## kickback at slow_hot: wrong decision
+kickback at slow_hot stopped with a wrong decision at 1 mV, held common mode 0.1 V, falling direction (kickback, slow_hot, commit e6fcd4d). This is the same slow decision as in decision at slow_hot, where the stage had not flipped q when the bench read it. typ, slow_cold and fast_hot ran (held change 0.0080, 0.0167 and 0.0076 mV, post step 70.4, 43.6 and 96.8 mV). Not resolved.

@@ -83,7 +83,7 @@ set num_threads=1
 save v(vdd) v(lat) v(outp) v(outn) v(xsr.fire) v(xs1.fire) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 let bad = 0
 let vd = 0.1e-3
-let window = 40e-3
+let window = 200e-3
 let copies = 10
 
 * MISMATCH OF THE COPIES
@@ -147,8 +147,8 @@ foreach cm 0.1 0.25 0.4
 
   * GAIN TO THE LATCH NODES AT FIRE
   * The same small input of each sign, so that the comparator's own offset drops out of the
-  * difference. The time constant is read over the 0.2 ns before fire, the growth that the
-  * stage actually waits for, since the latch's common mode is still rising early on.
+  * difference. The latch's time constant is read from 0.4 to 0.7 ns after lat, once its common
+  * mode has settled from the lat edge, and apart from the firing point, which may come earlier.
   foreach sign 1 -1
     let high_side = $cm + $sign * vd / 2
     let low_side = $cm - $sign * vd / 2
@@ -160,8 +160,8 @@ foreach cm 0.1 0.25 0.4
     let cmode = (v(outp) + v(outn)) / 2
     meas tran t_lat when v(lat)=$&half rise=1
     meas tran t_fire when v(xsr.fire)=$&half rise=1
-    let ta = t_fire - 0.2e-9
-    let tb = t_fire
+    let ta = t_lat + 0.4e-9
+    let tb = t_lat + 0.7e-9
     meas tran d_lat find d at=$&t_lat
     meas tran d_fire find d at=$&t_fire
     meas tran d_a find d at=$&ta
@@ -184,13 +184,15 @@ foreach cm 0.1 0.25 0.4
     destroy all
   end
   if da_p le 0
+    echo "error: no latch growth at held common mode $cm V"
     let bad = 1
   end
   if db_p le da_p
+    echo "error: no latch growth at held common mode $cm V"
     let bad = 1
   end
   if bad = 0
-    let tau = 0.2e-9 / ln(db_p / da_p)
+    let tau = 0.3e-9 / ln(db_p / da_p)
     let gain = dfire_p / (2 * vd)
     let latch_gain = dfire_p / dlat_p
     let fire = tfire - tlat
@@ -201,9 +203,9 @@ foreach cm 0.1 0.25 0.4
   end
 
   * SR STAGE OFFSET AT THE LATCH COMMON MODE AT FIRE
-  * Bisection on each copy's own input difference at once. The stage resolves slowly near its
-  * trip point, up to 1.6 ns after lat at slow_hot with 1 mV at the comparator input, so q is
-  * read at 3.6 ns. A first run at the full window must put every copy high.
+  * Bisection on each copy's own input difference at once. A copy resolves slowly near its
+  * trip point, so q is read at 3.6 ns, and a first run at the full window must put every copy
+  * high.
   alter vcm_b dc = $&cm_fire
   foreach k 1 2 3 4 5 6 7 8 9 10
     let middle = window / 2
@@ -215,6 +217,8 @@ foreach cm 0.1 0.25 0.4
   let last = length(time) - 1
   foreach k 1 2 3 4 5 6 7 8 9 10
     if v(q$k)[last] lt 0.9 * v(vdd)[0]
+      let qk = v(q$k)[last]
+      echo "error: copy $k gives q = $&qk V on the full window at held common mode $cm V"
       let bad = 1
     end
   end
@@ -223,7 +227,7 @@ foreach cm 0.1 0.25 0.4
     let low$k = -window
     let high$k = window
   end
-  repeat 9
+  repeat 12
     foreach k 1 2 3 4 5 6 7 8 9 10
       let middle = (low$k + high$k) / 4
       alter vp$k dc = $&middle
@@ -246,6 +250,7 @@ foreach cm 0.1 0.25 0.4
   foreach k 1 2 3 4 5 6 7 8 9 10
     let trip = (low$k + high$k) / 2
     if abs(trip) gt 0.99 * window
+      echo "error: copy $k trips at the edge of the window at held common mode $cm V"
       let bad = 1
     end
     let sum = sum + trip * trip

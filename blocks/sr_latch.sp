@@ -1,50 +1,36 @@
 .subckt sr_latch outp outn lat vbp q vdd vss
 
-* LOCAL NMOS BIAS
-* A tail unit on vbp feeds an NMOS diode here, so the ramp's drain swing kicks a local gate
-* line and never the preamp tail's.
-xrrep vbn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u   ; tail unit, 10 uA
-xrdio vbn vbn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; narrow, so the ramp device is narrow
-xrbyp vbn vss cap_cmim w=6u l=6u                                                           ; 54 fF against the ramp's kick
-
-* FIRING RAMP
-* ramp is held at vdd while lat is low and discharged by the mirrored tail current from lat
-* rising, so the firing delay scales with the current that also sets the latch's speed.
-* The ramp device is kept at 3u because its overlap and junction, not the MIM, set the ramp's
-* capacitance once it is wide. At 16u the doubled current moved fire by 50 ps only.
-xrpre ramp lat vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrdis ramp vbn rs vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u                ; 30 uA
-xrsw rs lat vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrcap ramp vss cap_cmim w=2u l=2u                                                          ; 6 fF, sets the delay at slow_hot
-
-* FIRE AND ITS COMPLEMENT
-* The first inverter is NMOS-heavy, so it trips near the NMOS threshold. The ramp's swing to
-* that point grows with vdd and temperature, as the latch's time constant does.
-xf1p fire ramp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xf1n fire ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf2p firen fire vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; tail and four precharge gates
-xf2n firen fire vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CLOCK DELAY
+* Two L=0.3u inverters put ckb mid-rail about 0.2 ns after lat at typ and 0.3 ns at
+* slow_hot. The preamp latch must first grow the difference well past this stage's
+* own offset. fire rises one inverter before ckb falls and is the firing edge the benches read.
+xi1p l1 lat vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1n l1 lat vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xi2p fire l1 vdd vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2n fire l1 vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xi3p ckb fire vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi3n ckb fire vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CLOCKED INPUT STAGE
-* PMOS inputs, because the latch nodes sit at 0.2 to 0.7 V. The lower gate wins, so sb rises
-* when outn is below outp, which is v(vin) > v(vthr). Every PMOS in the input path has its
-* body on its own source.
-xtl ts firen vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xia da outp ts ts sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.7u pd=16.7u             ; 2 um2 and 1.6 mV of threshold spread. At L=0.5u it resolved 80 ps later
-xib db outn ts ts sg13_lv_pmos w=8u l=0.25u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xca sa sb da da sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the cross pairs' spread reaches the inputs at about 1.3 times
-xcb sb sa db db sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xna sa sb vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; 2 um2, the largest share at fast_hot
-xnb sb sa vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS inputs, because the latch nodes sit at 0.3 to 0.75 V. The side whose gate is
+* lower wins, so sb rises when outn falls, which is v(inp) > v(inn).
+xtl ts ckb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xia da outp ts vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xib db outn ts vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xca sa sb da vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcb sb sa db vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xna sa sb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb sb sa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRECHARGE TO VSS
-xrsa sa firen vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrsb sb firen vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrda da firen vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xrdb db firen vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrsa sa ckb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrsb sb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrda da ckb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrdb db ckb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * BUFFERS
-* Inverters keep the NAND latch's state-dependent load off sa and sb.
+* Inverters keep the latch's state-dependent Miller load off sa and sb. Driving the
+* NOR gates directly slowed the flipping side and repeated the previous decision.
 xbap rb sa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xban rb sa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbbp sbb sb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -247,7 +247,6 @@ Neither moves the gap enough to bring the loss under 3 dB, so the sampler and it
 ## Sampler: boosted devices above 1.32 V at fast_hot
 th_tran now checks every MOS of both th cells and thdrv, the kit delay cell's inner nodes included. At fast_hot every device but the two switch halves and xinput of each cell exceeds 1.32 V, the boosted ones by 20 to 85 mV (xlink 1.369 V, xlink_na 1.386 V, xpull 1.368 V, xdummy_b 1.366 V), and the delay cell's inner nodes give the largest figure (xp2, 1.509 V). At typ only off_n's two loads and the delay cell exceed it (1.35 to 1.37 V), and the slow corners stay at 1.26 V or below (th_tran, all four corners, working copy on 7e7c403). One attempt on the boosted devices was run by hand with the sampler's schematic at fast_hot: a 24 fF MIM on off, as off_n has, to damp off's overshoot above vdd. off's peak went from 1.375 to 1.374 V, xdummy_a's gate to source from 1.349 to 1.346 V, link to boost stayed at 1.398 V, and the gap grew by 1.1 ps. off's overshoot does not come from a fast edge of its own, and the MIM was not kept.
 
-
 ## SR stage: the ramp-fired draft fired too late
 The first ramp-fired stage discharged a 6 fF ramp with 20 uA from an 8u/1u mirror device. It fired 0.92 ns after lat at typ (kickback, typ, working copy on 7e7c403) and 1.05 ns at slow_hot (hand run of the same netlist), far past the 0.5 to 0.55 ns budgeted from lat to the SR stage. The ramp's capacitance was mostly the wide L=1u device's own overlap and junction, so doubling it to 16u moved fire by only 50 ps (0.87 ns at typ, sr_offset on the same working copy). The local diode is now 1u/1u and the ramp device 3u/1u at 30 uA, which fires 0.55 ns after lat at typ and 0.63 ns at slow_hot (sr_offset, working copy on 7e7c403).
 
@@ -265,3 +264,10 @@ With the ramp-fired stage of 8u/0.25u inputs, decision gave 2.70 to 2.92 ns at s
 
 ## kickback at slow_hot: wrong decision
 kickback at slow_hot stopped with a wrong decision at 1 mV, held common mode 0.1 V, falling direction (kickback, slow_hot, commit e6fcd4d). This is the same slow decision as in decision at slow_hot, where the stage had not flipped q when the bench read it. typ, slow_cold and fast_hot ran (held change 0.0080, 0.0167 and 0.0076 mV, post step 70.4, 43.6 and 96.8 mV). Not resolved.
+
+## SR stage: fired by a detector on the latch difference
+The third attempt fired the clocked stage from the latch itself. Each latch node drove a PMOS follower (4u/0.25u from 5 uA, body on its source) that lifted it by one VSG, and two NMOS detectors (1u/0.25u) had their gates on one follower and their sources on the other latch node, so that their gate-to-source voltage was VSG plus or minus the latch difference and the latch's common mode dropped out. Replicas with gate and source on the same side, mirrored 2:1 onto the detector node as its pull-up, set the trip at twice the detectors' current at balance; fire was lat and the detector's fall, and the clocked stage and NAND latch were those of the ramp-fired stage. Runs of a scratch bench (the extracted comparator and the stage, eq opening at 0.3 ns, lat rising at 0.8 ns, 1 mV held, `signoff sim` at each corner, working copy on 29778df) gave:
+- Followers of 2u at 5 uA and 10 uA: the detectors sat in moderate to strong inversion at balance, where their summed current grows only with the square of the difference, and the replicas left saturation; the stage fired at a latch difference of 0.22 to 0.63 V, and in one case at each setting (balanced input at slow_hot, and 1 mV at fast_hot with a 0.1 V held level) not within 2.7 ns of lat.
+- Followers of 4u at 5 uA: the stage fired at 0.28 to 0.66 V of latch difference, 1.40 to 1.76 ns after lat at typ, 1.49 to 1.72 ns at slow_cold, 1.75 to 2.44 ns at slow_hot and 1.46 to 2.44 ns at fast_hot (held common mode 0.4 and 0.1 V). The detector node falls only once the detector current is several microamperes, far above its balance current, so the trip follows the detector's speed, not the ratio.
+
+Whatever the detector, the latch is the cause. With 1 mV held the latch difference is 2.5 to 4 mV at lat, it hardly grows over the first 0.2 to 0.3 ns while the latch nodes' common mode rises by 0.1 to 0.15 V, and then it grows with a time constant of about 210 ps at slow_cold and 230 to 330 ps at slow_hot and fast_hot (held common mode 0.4 and 0.1 V), against the plan's 130 and 165 ps (the same scratch bench with a plain 2u/0.13u NMOS detector pair and 6 fF of wiring on each latch node, differences read every 0.1 to 0.2 ns). The difference reaches 30 mV only 0.9 ns after lat at slow_hot with a 0.1 V held level, so any stage that waits until its own offset no longer counts decides about 2.35 ns after clk there, against the 2.5 ns limit and the 2.0 ns aim. A lat-switched second cross pair on the latch nodes (24u/0.25u with an 8u switch to vss) brought the time constant to 172 ps at slow_cold, 215 ps at slow_hot and 193 ps at fast_hot (0.1 V held), and one of 48u/0.13u with a 16u switch did no better (226 ps at slow_hot), because it adds capacitance as fast as transconductance. Each latch node carries the input pair's drains, the neutralisers and the diode loads, an estimated 200 to 300 fF from the device sizes. Not resolved: the inverter-fired stage of 7e7c403 is kept, with fire as its firing net, and the sr_offset bench prints its time constant, firing point and referred offset. A latch that regenerates on light nodes, apart from the preamplifier's outputs, is the change left, and it belongs to the drawn comparator.

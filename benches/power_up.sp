@@ -44,9 +44,12 @@ let half = supply / 2
 
 * READY AND DOUT HELD LOW WHILE PD IS HIGH
 * Checked against half the instantaneous supply, once vdd has reached half its final level.
+* pd's release is looked for after the ramp has ended: while pd follows the ramp through its
+* 50 ohm, the gates it drives start to switch near half the final supply at slow_cold, and the
+* current they draw can dip pd across that level.
 let pd_edge = -1
 let ramp_half = -1
-meas tran pd_edge when v(pd)=$&half fall=1
+meas tran pd_edge when v(pd)=$&half fall=1 from=500n
 meas tran ramp_half when v(vdd)=$&half rise=1
 if pd_edge lt 500e-9 | ramp_half lt 0
   echo "error: pd release or supply ramp not found"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut, when the T/H became a bootstrapped switch. The tables keep the findings of both rounds, the cases of a second reading of the first plan, and the repairs asked for after the first cut. Figures are from CI's run of commit 5599be9 on a clean clone (``signoff run``, with the sampler and the comparator extracted from their layouts and the other blocks from their schematics) unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first cut, when the T/H became a bootstrapped switch, and a third time after the whole circuit was built. The tables keep the findings of all three rounds, the cases of a second reading of the first plan, and the repairs asked for after the first cut. Figures are from CI's run of commit 5599be9 on a clean clone (``signoff run``, with the sampler and the comparator extracted from their layouts and the other blocks from their schematics) unless a row names another run.
 
 Findings of the first review
 ----------------------------
@@ -142,10 +142,112 @@ Change after the first cut
    :header-rows: 1
    :widths: 24 8 34 34
 
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
    * - With a phase-driver chain inside each T/H cell, the two chains' mismatch moved the two cells' switch edges apart. The offset bench with ten seeds gave 4 to 9 mV rms of offset and a shift across common mode of up to 6.75 mV against 1.5 mV.
      - high
      - One driver chain of twice the width (thdrv) drives the switch gates of both cells. The second review read the plan with this change.
      - offset over ten seeds at every corner: worst shift 1.01 mV.
+
+Findings of the third review
+----------------------------
+
+The built circuit was read at netlist and waveform level, block by block, and the revised plan by one reviewer who had no part in it. Findings 15 to 30 come from the built circuit and 31 to 35 from the revised plan. Figures in this table are from runs of ``signoff sim`` at one corner each, with the sampler and the comparator extracted from their layouts, on the commit or working copy that each row names. Rows whose fix belongs to the next piece of work (the model, CI time, the build's temporary folders and the documents) or to the drawing of the whole macro say so and give no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 15. The decision bench's opposite full-scale input left 2 to 4 mV held, not 1 mV, which flattered the margin.
+     - high
+     - The trip point is found with the very stimulus that is then offset by 1 mV, and the bench prints the held difference read from the hold nodes before eq opens.
+     - decision (92fd04a): 1.408 ns at typ, 2.328 ns at slow_cold, 2.243 ns at slow_hot and 1.051 ns at fast_hot against 2.5 ns, with 0.929, 0.981, 0.941 and 0.926 mV held (least single case 0.925 mV at slow_cold); the project row decision_held_difference (0.9 to 1.1 mV) met at every corner. The plan's 2.0 ns aim is missed and listed (decision_time_aim).
+   * - 16. The SR stage sets the offset at fast_hot: 8.1 mV rms over ten seeds.
+     - high
+     - The SR stage rebuilt and fired from the latch itself. Three stages were built and simulated (fired by a ramp from the tail's bias, the same with larger cross pairs, and by a detector on the latch difference); each fired late enough for its own offset and decided after 2.5 ns at the slow corners, because the latch itself is slow (finding 31). The inverter-fired stage is kept.
+     - offset over ten seeds (92fd04a): 2.33 mV rms at typ, 1.12 at slow_cold, 1.11 at slow_hot, 8.58 at fast_hot (worst -15.08 mV); offset_shift at most 0.98 mV (fast_hot). Not met at fast_hot; the aim of 3 mV rms is on the open list (offset_spread_aim).
+   * - 17. The preamplifier's gain was 4.4 against "near 10".
+     - medium
+     - A 200 uA tail of 240u/0.5u, an 80u/0.2u pair, bleeders taking a fixed share from tail-current taps, a three-finger equaliser with the same junction on both outputs.
+     - preamp_dc (working copy on 03bd080): gain 9.17 typ, 10.17 slow_cold, 9.26 slow_hot, 8.10 fast_hot; least diode-load current 12.54, 10.30, 11.68 and 15.31 uA; tail headroom margin 210, 42.7, 62.5 and 392 mV and pair margin 39.1, 44.5, 23.8 and 14.2 mV over the held range.
+   * - 18. Kickback ate 40 % of a 1 mV held difference, and up to 58 mV landed on a hold node after the decision.
+     - medium
+     - Dummy PMOS neutralisers from each output to the opposite input, sized to the pair's Cgd, and the kickback bench.
+     - kickback (92fd04a): the held difference changes by 0.0084, 0.0099, 0.0095 and 0.0085 mV from eq opening to lat at typ, slow_cold, slow_hot and fast_hot, against 0.1 mV. The post-decision step is 70.6, 43.4, 62.2 and 97.0 mV against 15 mV, on the open list (kickback_post_step).
+   * - 19. The model cannot see the second harmonic.
+     - high
+     - Belongs to the next piece of work (the model held to the transistors' harmonics).
+     - No figure yet.
+   * - 20. eq opened inside the bottom plates' regrounding at slow_cold, and th_tran read its held values inside the same step.
+     - medium
+     - A shorter phs path in clkgen (one own NAND stage behind an own NOR), and th_tran reads every held value once the difference has settled within 0.1 mV.
+     - th_tran (working copy on 7e7c403 with the clkgen and th_tran of 60dd7b8): settled 92, 150, 145 and 63 ps after phs_n rises at typ, slow_cold, slow_hot and fast_hot, and eq starts to open 48, 60, 73 and 43 ps after that. Read settled, hold_loss_2g5 is 1.98, 3.07, 3.39 and 1.64 dB: unmet at the slow corners after three recorded trials on the gap and the base path (open list, hold_loss_2g5). clk to eq is 0.70 ns at slow_cold against 0.5 ns (open list, clkgen_eq_timing).
+   * - 21. The device-voltage reason said that the boosted devices stay within 1.32 V, which was false.
+     - medium
+     - th_tran checks every MOS of both th cells and thdrv, the kit delay cell's inner devices included. One more attempt on the boosted devices (a 24 fF MIM on off) was run and not kept.
+     - th_tran (same working copy): 1.366 V typ, 1.258 V slow_cold, 1.232 V slow_hot, 1.509 V fast_hot against 1.32 V; the open list names every device above 1.32 V at typ and fast_hot.
+   * - 22. The sampler kicks its own vin pin by 25 to 30 mV at each sampling instant.
+     - medium
+     - The vin_kick bench behind 50 ohm, 1 nH and 0.3 pF. The cause is about 15 fC of the switch's own channel charge leaving through the input as its gate falls; the whole dummy switch on off took it from 28 to 26.5 mV at typ, too little to keep.
+     - vin_kick (CI of 7e7c403): peak 27.5 to 38.0 mV over the corners against 10 mV, on the open list (vin_pin_peak); the residue row (0.1 mV before the next sampling instant) met at every corner.
+   * - 23. Power-down current above its stretch row.
+     - low
+     - phs held low in power-down was built and simulated: 1.060 uA at fast_hot, but with the bottom plates floating th_tran lost its operating point at slow_cold, so phs rests high until the drawn sampler has a rest device on each bottom plate.
+     - pd (working copy on 7e7c403 with the clkgen of 60dd7b8): 1.227 uA at fast_hot against 1 uA, on the open list (stretch_pd_current, pd_phs_low).
+   * - 24. Matching was drawn but unchecked, and the comparator's input lines differed by 4.4 %.
+     - medium
+     - vss shield lines on both sides of each input column of the comparator (f80d9e8). The matching test and its planted fault come with the drawing of the whole macro.
+     - The comparator's DRC and LVS in its own configuration; no matching test yet.
+   * - 25. The layout holds a general router, and the hold nodes leave the sampler 101 um apart.
+     - medium
+     - Belongs to the drawing of the whole macro.
+     - No figure yet.
+   * - 26. CI took 77 minutes against 30.
+     - medium
+     - Belongs to the next piece of work (CI time).
+     - No figure yet.
+   * - 27. Parallel layout runs break each other through the kit's fixed PCell file.
+     - low
+     - Each PCell call gets a private temporary folder (54977aa). The run of two layouts side by side in separate checkouts belongs to the next piece of work.
+     - No figure yet.
+   * - 28. The routed sequencer is not the one simulated.
+     - medium
+     - Belongs to the drawing of the whole macro.
+     - No figure yet.
+   * - 29. Power-up needs pd high, and nothing said so.
+     - low
+     - The power_up bench (vdd ramped from 0 in 0.5 us with pd high and clk running, then pd released), and the requirement in the port table, the README and the datasheet.
+     - power_up: 0 errors with 9 of 9 decisions judged at slow_cold (working copy on 92fd04a) and 0 errors with 8 of 9 at fast_hot (92fd04a), ready 246.8 and 246.5 ns after pd falls.
+   * - 30. The flow's constraints give no reasons.
+     - low
+     - Belongs to the next piece of work (the documents and the flow's constraints).
+     - No figure yet.
+   * - 31. A gate delay cannot fire the SR stage at the right point at every corner.
+     - high
+     - The sr_offset bench prints the latch's time constant, the firing point and the SR stage's offset referred to the comparator input at every corner. The detector-fired and ramp-fired stages are recorded in Design failures; the latch's time constant, not the firing, is what misses the plan.
+     - sr_offset (92fd04a): latch time constant 223 ps typ, 208 ps slow_cold, 290 ps slow_hot, 344 ps fast_hot against the plan's 130 and 165 ps; the kept stage fires 116, 147, 170 and 102 ps after lat; referred offset 2.90, 0.80, 1.57 and 7.17 mV against 0.3 mV, on the open list (sr_offset_referred).
+   * - 32. A kickback budget up to the SR stage's firing cannot be met and does not matter.
+     - medium
+     - The 0.1 mV budget runs from eq opening to lat, and the change at the SR stage's firing is printed beside it.
+     - kickback (92fd04a): to the SR stage's firing the held difference changes by 0.0130, 0.0236, 0.0230 and 0.0093 mV at typ, slow_cold, slow_hot and fast_hot, printed beside the row.
+   * - 33. The longest runs would be made twice.
+     - medium
+     - Belongs to the next piece of work (CI time) and to the whole macro's configuration.
+     - No figure yet.
+   * - 34. A harmonic agreement within 1 dB is too tight for a 32-point record's third harmonic.
+     - medium
+     - Belongs to the next piece of work (the model).
+     - No figure yet.
+   * - 35. A literal centroid rule fails on the mirror-symmetric rows.
+     - medium
+     - Belongs to the matching test, which comes with the drawing of the whole macro.
+     - No figure yet.
 
 Deviation in the decision bench
 -------------------------------

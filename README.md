@@ -47,13 +47,19 @@ All figures below are from one run of `.ci/run` on a clean clone of commit e10df
 
 Margins are taken against the limit at the worst corner. The model's rows come from forhold/model.py with parameters that the model bench took from the extracted sampler and comparator at each corner (Error model, below). The sampling instant's shift with the level, k, is 17.7 ps/V at slow_cold (th_tran). The architecture document (Linearity near 200 MHz) splits it into about 3.7 ps/V of RC lag in track and about 14 ps/V from the sampling event itself, where the gate's fall reaches the switch's turn-off point (vin plus a threshold that rises with vin) at a level-dependent time. The model bench's own ramps, read in track 0.1 ns before clk falls, put the lag at 37.0 ps at 0.1 V and 42.7 ps at 0.4 V at slow_cold, about 19 ps/V (model bench at slow_cold, working copy on aae85a6), so this reading does not reproduce the split. The transistors' own 201.5625 MHz record holds a second harmonic 3 to 5 dB above the model's at the slow corners (design review, third round, finding 19), so Ron's swing alone does not set the SFDR there, and the model does not yet carry the sampling event's share. doc/sfdr_frequency.png shows that the slow corners fall below 48 dB above about 450 MHz (slow_hot) and 600 MHz (slow_cold), which no row holds. doc/sim_typ.png is drawn from the sim_typ record of the same CI run. "Extracted" means that the sampler and the comparator are simulated from their extracted layouts, with bias, clkgen, sr_latch and the sequencer from their schematics; signoff's own report calls such a run schematic, since some blocks are. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the preamplifier's .noise density, weights it with the response of the window from eq opening to lat at that corner, and adds kT/C of both hold nodes with the hold capacitance measured from the sampler.
 
-Not met, and on the open list:
-- The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.350 V at typ and 1.473 V at fast_hot. Logic nodes of the phase drivers, the kit's delay cell among them, are kicked about 0.1 V beyond the rails by fast edges, and at fast_hot the supply is itself 1.32 V. Three attempts are recorded in Design failures ("Sampler: device voltages beyond the rails"). The boosted devices stay within 1.32 V; gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
-- The power-down current, a stretch row, is 1.136 uA at fast_hot against 1 uA.
+Not met on the present tree, and on the open list (signoff/pending), with the run that gave each figure; the table above is from the older CI run it names:
+- The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.366 V at typ and 1.509 V at fast_hot (th_tran, working copy on 7e7c403 with the clkgen and th_tran of 60dd7b8), now that th_tran checks every device of both th cells and thdrv, the kit delay cell's inner devices included. At typ only off_n's two drivers and the delay cell's inner devices exceed it; at fast_hot, where the supply is itself 1.32 V, almost every sampler device does, the boosted ones included, and the open list names each one. Gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
+- The held amplitude at 2.5 GHz, read once the held difference has settled after the bottom plates are grounded again, is 3.07 dB down at slow_cold and 3.39 dB at slow_hot against the project row's 3 dB (th_tran, same working copy). The gap from phs_n to the boosted gate's fall, 58 to 59 ps at the slow corners against the plan's 30 ps, is the cause.
+- The input pin's disturbance is 27.5 to 38.0 mV over the corners against 10 mV (vin_kick, CI of 7e7c403). About 15 fC of the switch's own channel charge leaves through the input as its gate falls at the sampling instant; the post-decision kick that returns when track starts added 2 to 9 mV in runs on 54977aa. A narrower switch would cost the 2.5 GHz loss, so a smaller peak needs a buffer ahead of the sampler. The residue before the next sampling instant is within its 0.1 mV row.
+- After the decision the larger step on a hold node is 70.6 mV at typ, 43.4 at slow_cold, 62.2 at slow_hot and 97.0 at fast_hot against 15 mV (kickback, 92fd04a): the latch nodes' common-mode rise couples through the pair's Cgd and the neutralisers. It is common to both hold nodes and moves the held difference by less than 0.01 mV.
+- The SR stage's own offset, referred to the comparator's input through the gain to the latch nodes at its firing instant, is 2.90 mV at typ, 0.80 at slow_cold, 1.57 at slow_hot and 7.17 at fast_hot against 0.3 mV (sr_offset, 92fd04a). The kept stage fires 102 to 170 ps after lat, when the latch has grown the difference only 1.05 to 1.45 times. Three rebuilt stages fired later and missed the 2.5 ns decision limit, because the latch grows with a time constant of 208 to 344 ps against the plan's 130 to 165 ps (Design failures, the 'SR stage' entries).
+- The power-down current, a stretch row, is 1.227 uA at fast_hot with clk running against 1 uA (pd, working copy on 7e7c403 with the clkgen of 60dd7b8). Holding phs low in power-down gave 1.060 uA but cost th_tran its operating point at slow_cold with the bottom plates floating, so phs rests high until the drawn sampler has a rest device on each bottom plate.
 
 CI took 4616 s against an aim of 30 minutes. The whole-macro configuration's rows took 3502 s on eight cores, where sim_typ and the 16 wake-up offset runs are the longest, and its planted faults 838 s, most of it the model bench at both slow corners for switch_gate_off_n. The model bench takes about 12 minutes a corner on one core.
 
-Design aims that are not rows: k is 17.7 ps/V at slow_cold and 23.2 ps/V at slow_hot against an aim of 15 ps/V, because the 0.5u base follower that keeps the decision's margin lets the gate drive lag a ramp; the decision at slow_cold has 4 % of margin (2.39 ns) with the sampler's schematic (signoff/comparator.toml) and 9 % (2.29 ns) with the sampler drawn; the gap between the bottom-plate edge and the gate's fall is 58.33 ps at slow_cold against the plan's 30 ps, which the 2.5 GHz loss row absorbs. The untrimmed input-referred offset itself has no row: over the ten seeds of the same run its spread is 2.8 mV rms at typ, 1.6 at slow_cold, 1.8 at slow_hot and 8.1 at fast_hot (worst -12.3 mV). At fast_hot it comes from the comparator: probes by hand of seeds 1 and 3 at fast_hot (offsets of -11.6 and -12.3 mV) put the held difference between the signal and replica nodes at 0.4 mV or less just after eq opens. The threshold sweep sees a fixed offset as a shift of the whole waveform.
+The third design review's findings, with each repair and the run that covers it, are in doc/design_review.rst (Findings of the third review).
+
+Design aims that are not rows: k is 17.7 ps/V at slow_cold and 23.2 ps/V at slow_hot against an aim of 15 ps/V, because the 0.5u base follower that keeps the decision's margin lets the gate drive lag a ramp. eq opens 0.70 ns after clk falls at slow_cold against the plan's 0.5 ns, 60 to 73 ps after the held difference has settled at the slow corners (th_tran, working copy on 7e7c403 with the clkgen of 60dd7b8). With a true 1 mV held difference cmp is valid 1.408 ns after clk falls at typ, 2.328 ns at slow_cold, 2.243 ns at slow_hot and 1.051 ns at fast_hot, with 0.93 to 0.98 mV held (decision, 92fd04a), within the 2.5 ns limit and above the plan's 2.0 ns aim at the slow corners. The untrimmed input-referred offset itself has no row; its spread over ten seeds is 2.33 mV rms at typ, 1.12 at slow_cold, 1.11 at slow_hot and 8.58 at fast_hot (worst -15.08 mV, mean -5.28 mV), against the plan's aim of 3 mV rms (offset with ten samples at each corner, 92fd04a). At fast_hot the SR stage sets it: sr_offset gives its own offset as 20.1 mV rms at its inputs there, 7.17 mV referred to the comparator's input. The threshold sweep sees a fixed offset as a shift of the whole waveform.
 
 ## Drawn cells
 
@@ -101,9 +107,9 @@ The controller reads dout on the rising edge of clk. dout then presents the deci
 | eq starts to open (after the held difference has settled) | +48 ps | +60 ps | +73 ps | +43 ps |
 | eq opens | 0.46 ns | 0.70 ns | 0.71 ns | 0.33 ns |
 | lat rises | eq + 285 ps | eq + 368 ps | eq + 433 ps | eq + 251 ps |
-| cmp valid (decision bench, 1 mV after a full-scale opposite input, previous clkgen) | 1.43 ns | 2.29 ns | 2.24 ns | 1.07 ns |
+| cmp valid (decision bench, a true 1 mV held after a full-scale opposite input) | 1.41 ns | 2.33 ns | 2.24 ns | 1.05 ns |
 
-Times are from clk falling at the pin. All but the last row are read from th_tran at each corner. The cmp row is from the decision bench before clkgen's phs path was shortened, and it has not been rerun. eq starts to open when it falls through 0.9 of the supply, and it opens at half the supply. th_tran takes the held difference as settled once it stays within 0.1 mV of its value as eq starts to open, worst of the DC runs, and reads every held value from then on. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
+Times are from clk falling at the pin. All but the last row are read from th_tran at each corner (working copy on 7e7c403 with the clkgen and th_tran of 60dd7b8). The cmp row is from the decision bench on 92fd04a, which finds the trip point with the same stimulus that it then offsets by 1 mV, and reads 0.93 to 0.98 mV on the hold nodes before eq opens. The SR stage's clock (its net fire) rises 102 to 170 ps after lat, and the latch grows the difference with a time constant of 208 to 344 ps over the corners (sr_offset, 92fd04a). eq starts to open when it falls through 0.9 of the supply, and it opens at half the supply. th_tran takes the held difference as settled once it stays within 0.1 mV of its value as eq starts to open, worst of the DC runs, and reads every held value from then on. In power-down clkgen holds phi, phs and eq high and lat low, whatever clk does, so every dynamic node has a defined level, the boosted gates rest at vss and the boost capacitors stay charged. The switches close again 1.2 to 1.9 ns after clk rises at slow_cold, because phi follows lat and eq in clkgen, which leaves over 8 ns of track.
 
 ## Error model
 

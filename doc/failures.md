@@ -242,7 +242,7 @@ With phs held low in power-down (an AOI stage with pd), pd gave 1.06 uA at fast_
 th_tran read its pedestal, k and the 2.5 GHz loss halfway between phs_n rising and eq opening, inside the regrounding step at the slow corners. Each DC run now finds when the held difference has settled within 0.1 mV of its value as eq starts to open, and the ramp and tone runs are read at the latest of those times, because the input keeps moving the hold nodes through the open switches. Read that way the held amplitude at 2.5 GHz is 3.39 dB down at slow_hot and 3.07 dB at slow_cold against 3 dB (th_tran at both corners, working copy on 7e7c403 with the new clkgen). The fix belongs in the sampler. Two trials on the gap between phs_n and the boosted gate were run by hand with the sampler's schematic at slow_hot (DC run, 0.25 and 0.4 V):
 - xoff_pa widened from 64u to 96u: the gap went from 49.7 to 46.1 ps.
 - xpull and xcascode doubled to 48u: 52.0 ps, because off then carries more gate.
-Neither moves the gap enough to bring the loss under 3 dB, so the sampler and its drawing were not changed, and the row is on the open list.
+Neither moves the gap enough to bring the loss under 3 dB. A third trial aimed at the base path: xinput widened from 0.5u to 0.7u in both th cells, so that base and the boost capacitor's bottom plate follow the input with less lag. th_tran at slow_hot with the sampler's schematic (`signoff sim ... th_tran --corner slow_hot` on 92fd04a with the sampler's layout key removed, and the same with xinput at 0.7u) gave 2.967 dB before and 2.997 dB after, with k falling from 8.72 to 6.75 ps/V; the schematic's loss is 0.4 dB below the drawn cell's, and the wider follower did not lower it. The sampler and its drawing were not changed, and the row is on the open list.
 
 ## Sampler: boosted devices above 1.32 V at fast_hot
 th_tran now checks every MOS of both th cells and thdrv, the kit delay cell's inner nodes included. At fast_hot every device but the two switch halves and xinput of each cell exceeds 1.32 V, the boosted ones by 20 to 85 mV (xlink 1.369 V, xlink_na 1.386 V, xpull 1.368 V, xdummy_b 1.366 V), and the delay cell's inner nodes give the largest figure (xp2, 1.509 V). At typ only off_n's two loads and the delay cell exceed it (1.35 to 1.37 V), and the slow corners stay at 1.26 V or below (th_tran, all four corners, working copy on 7e7c403). One attempt on the boosted devices was run by hand with the sampler's schematic at fast_hot: a 24 fF MIM on off, as off_n has, to damp off's overshoot above vdd. off's peak went from 1.375 to 1.374 V, xdummy_a's gate to source from 1.349 to 1.346 V, link to boost stayed at 1.398 V, and the gap grew by 1.1 ps. off's overshoot does not come from a fast edge of its own, and the MIM was not kept.
@@ -271,3 +271,6 @@ The third attempt fired the clocked stage from the latch itself. Each latch node
 - Followers of 4u at 5 uA: the stage fired at 0.28 to 0.66 V of latch difference, 1.40 to 1.76 ns after lat at typ, 1.49 to 1.72 ns at slow_cold, 1.75 to 2.44 ns at slow_hot and 1.46 to 2.44 ns at fast_hot (held common mode 0.4 and 0.1 V). The detector node falls only once the detector current is several microamperes, far above its balance current, so the trip follows the detector's speed, not the ratio.
 
 Whatever the detector, the latch is the cause. With 1 mV held the latch difference is 2.5 to 4 mV at lat, it hardly grows over the first 0.2 to 0.3 ns while the latch nodes' common mode rises by 0.1 to 0.15 V, and then it grows with a time constant of about 210 ps at slow_cold and 230 to 330 ps at slow_hot and fast_hot (held common mode 0.4 and 0.1 V), against the plan's 130 and 165 ps (the same scratch bench with a plain 2u/0.13u NMOS detector pair and 6 fF of wiring on each latch node, differences read every 0.1 to 0.2 ns). The difference reaches 30 mV only 0.9 ns after lat at slow_hot with a 0.1 V held level, so any stage that waits until its own offset no longer counts decides about 2.35 ns after clk there, against the 2.5 ns limit and the 2.0 ns aim. A lat-switched second cross pair on the latch nodes (24u/0.25u with an 8u switch to vss) brought the time constant to 172 ps at slow_cold, 215 ps at slow_hot and 193 ps at fast_hot (0.1 V held), and one of 48u/0.13u with a 16u switch did no better (226 ps at slow_hot), because it adds capacitance as fast as transconductance. Each latch node carries the input pair's drains, the neutralisers and the diode loads, an estimated 200 to 300 fF from the device sizes. Not resolved: the inverter-fired stage of 7e7c403 is kept, with fire as its firing net, and the sr_offset bench prints its time constant, firing point and referred offset. A latch that regenerates on light nodes, apart from the preamplifier's outputs, is the change left, and it belongs to the drawn comparator.
+
+## power_up: pd's release found during the supply ramp at slow_cold
+power_up looked for pd's falling edge from the start of the run, and at slow_cold found one at 250 ns, in the middle of the supply ramp, so the bench stopped with 'pd release or supply ramp not found' (`signoff sim ... power_up --corner slow_cold`, 92fd04a). pd follows the ramp through 50 ohm, and the gates it drives (clkgen's own input NOR since 60dd7b8) start to switch near half the final supply at slow_cold, and the current they draw most likely dipped pd across the level the bench looks for; the waveform was not saved, so the dip itself was not seen. The bench now looks for pd's release after the ramp has ended (from 500 ns), and slow_cold gives 0 errors with 9 of 9 decisions judged (working copy on 92fd04a).

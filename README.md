@@ -55,7 +55,7 @@ Not met on the present tree, and on the open list (signoff/pending), with the ru
 - The SR stage's own offset, referred to the comparator's input through the gain to the latch nodes at its firing instant, is 2.90 mV at typ, 0.80 at slow_cold, 1.57 at slow_hot and 7.17 at fast_hot against 0.3 mV (sr_offset, 92fd04a). The kept stage fires 102 to 170 ps after lat, when the latch has grown the difference only 1.05 to 1.45 times. Three rebuilt stages fired later and missed the 2.5 ns decision limit, because the latch grows with a time constant of 208 to 344 ps against the plan's 130 to 165 ps (Design failures, the 'SR stage' entries).
 - The power-down current, a stretch row, is 1.227 uA at fast_hot with clk running against 1 uA (pd, working copy on 7e7c403 with the clkgen of 60dd7b8). Holding phs low in power-down gave 1.060 uA but cost th_tran its operating point at slow_cold with the bottom plates floating, so phs rests high until the drawn sampler has a rest device on each bottom plate.
 
-CI took 4616 s against an aim of 30 minutes. The whole-macro configuration's rows took 3502 s on eight cores, where sim_typ and the 16 wake-up offset runs are the longest, and its planted faults 838 s, most of it the model bench at both slow corners for switch_gate_off_n. The model bench takes about 12 minutes a corner on one core.
+The latest clean-clone CI, of 2a07aaf with an empty HOME, took 7071 s, against CI's limit of 120 minutes and an aim of 30, and ended in SIGNOFF PASS for sampler and comparator and SIGNOFF OPEN for forhold with every failed row on the open list: forhold's rows took 5055 s and its planted faults 1294 s, and the comparator's configuration 477 s of rows. The sr_offset bench and kickback, which now runs at every corner, added to it, so the cuts planned for the offset and wake-up offset benches come first. On e10dfd5 CI took 4616 s. The whole-macro configuration's rows took 3502 s on eight cores, where sim_typ and the 16 wake-up offset runs are the longest, and its planted faults 838 s, most of it the model bench at both slow corners for switch_gate_off_n. The model bench takes about 12 minutes a corner on one core.
 
 The third design review's findings, with each repair and the run that covers it, are in doc/design_review.rst (Findings of the third review).
 

@@ -122,26 +122,10 @@ let tlat = 0
 let tfire = 0
 let worst_referred = 0
 let worst_sigma = 0
-let low1 = 0
-let low2 = 0
-let low3 = 0
-let low4 = 0
-let low5 = 0
-let low6 = 0
-let low7 = 0
-let low8 = 0
-let low9 = 0
-let low10 = 0
-let high1 = 0
-let high2 = 0
-let high3 = 0
-let high4 = 0
-let high5 = 0
-let high6 = 0
-let high7 = 0
-let high8 = 0
-let high9 = 0
-let high10 = 0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let low$k = 0
+  let high$k = 0
+end
 
 foreach cm 0.1 0.25 0.4
 
@@ -158,8 +142,15 @@ foreach cm 0.1 0.25 0.4
     let half = v(vdd)[0] / 2
     let d = v(outp) - v(outn)
     let cmode = (v(outp) + v(outn)) / 2
+    * A failed meas leaves its vector as it was, so each edge starts at -1 and is checked.
+    let t_lat = -1
+    let t_fire = -1
     meas tran t_lat when v(lat)=$&half rise=1
     meas tran t_fire when v(xsr.fire)=$&half rise=1
+    if t_lat lt 0 | t_fire lt 0
+      echo "error: lat or fire edge not found at held common mode $cm V, sign $sign"
+      let bad = 1
+    end
     let ta = t_lat + 0.4e-9
     let tb = t_lat + 0.7e-9
     meas tran d_lat find d at=$&t_lat
@@ -213,7 +204,6 @@ foreach cm 0.1 0.25 0.4
     alter vn$k dc = $&middle
   end
   tran 2p 3.6n 0 10p
-  let half = v(vdd)[0] / 2
   let last = length(time) - 1
   foreach k 1 2 3 4 5 6 7 8 9 10
     if v(q$k)[last] lt 0.9 * v(vdd)[0]

@@ -51,7 +51,7 @@ Not met on the present tree, and on the open list (signoff/pending), with the ru
 - The largest voltage across any two terminals of a sampler device, a project row held to 1.32 V, is 1.366 V at typ and 1.509 V at fast_hot (th_tran, working copy on 7e7c403 with the clkgen and th_tran of 60dd7b8), now that th_tran checks every device of both th cells and thdrv, the kit delay cell's inner devices included. At typ only off_n's two drivers and the delay cell's inner devices exceed it; at fast_hot, where the supply is itself 1.32 V, almost every sampler device does, the boosted ones included, and the open list names each one. Gate-to-bulk of the boosted switch reaches 1.608 V at fast_hot.
 - The held amplitude at 2.5 GHz, read once the held difference has settled after the bottom plates are grounded again, is 3.07 dB down at slow_cold and 3.39 dB at slow_hot against the project row's 3 dB (th_tran, same working copy). The gap from phs_n to the boosted gate's fall, 58 to 59 ps at the slow corners against the plan's 30 ps, is the cause.
 - The input pin's disturbance is 27.5 to 38.0 mV over the corners against 10 mV (vin_kick, CI of 7e7c403). About 15 fC of the switch's own channel charge leaves through the input as its gate falls at the sampling instant; the post-decision kick that returns when track starts added 2 to 9 mV in runs on 54977aa. A narrower switch would cost the 2.5 GHz loss, so a smaller peak needs a buffer ahead of the sampler. The residue before the next sampling instant is within its 0.1 mV row.
-- After the decision the larger step on a hold node is 70.6 mV at typ, 43.4 at slow_cold, 62.2 at slow_hot and 97.0 at fast_hot against 15 mV (kickback, 92fd04a): the latch nodes' common-mode rise couples through the pair's Cgd and the neutralisers. It is common to both hold nodes and moves the held difference by less than 0.01 mV.
+- After the decision the larger step on a hold node is 70.6 mV at typ, 43.4 at slow_cold, 62.2 at slow_hot and 97.0 at fast_hot against 15 mV (kickback, 92fd04a): the latch nodes' common-mode rise couples through the pair's Cgd and the neutralisers. It is common to both hold nodes and moves the held difference by less than 0.01 mV up to lat and 0.024 mV up to the SR stage's firing.
 - The SR stage's own offset, referred to the comparator's input through the gain to the latch nodes at its firing instant, is 2.90 mV at typ, 0.80 at slow_cold, 1.57 at slow_hot and 7.17 at fast_hot against 0.3 mV (sr_offset, 92fd04a). The kept stage fires 102 to 170 ps after lat, when the latch has grown the difference only 1.05 to 1.45 times. Three rebuilt stages fired later and missed the 2.5 ns decision limit, because the latch grows with a time constant of 208 to 344 ps against the plan's 130 to 165 ps (Design failures, the 'SR stage' entries).
 - The power-down current, a stretch row, is 1.227 uA at fast_hot with clk running against 1 uA (pd, working copy on 7e7c403 with the clkgen of 60dd7b8). Holding phs low in power-down gave 1.060 uA but cost th_tran its operating point at slow_cold with the bottom plates floating, so phs rests high until the drawn sampler has a rest device on each bottom plate.
 

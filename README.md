@@ -89,7 +89,7 @@ make sim-typ        # the main job: the whole macro at the typical corner, and d
 | vin | analog in | signal, 0.1 to 0.4 V, from a 50 ohm source |
 | vthr | analog in | threshold, 0.1 to 0.4 V, from a 50 ohm source |
 | ibias | analog in | 10 uA reference current into the pin |
-| clk | in | 50 MHz sampling clock, sampled on the falling edge |
+| clk | in | 50 MHz sampling clock, 50 % duty, sampled on the falling edge. The decision time holds for clk falling in 50 ps from a 50 ohm source, as in the benches. A slower fall lengthens it, and a 200 ps fall misses the specification's 2.5 ns limit at slow_cold. |
 | pd | in | power-down, high is off, asynchronous; it is also the wake-up sequencer's only reset |
 | dout | out | 1 when the held vin is above the held vthr, low until ready |
 | ready | out | high once the wake-up count has elapsed after pd falls |

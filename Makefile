@@ -119,14 +119,9 @@ decision-curve: rtl layout
 		--corner $(subst $(eval) ,$(comma),$(CORNERS)) | tee build/records/decision_overdrive.log
 
 # DATASHEET FROM THE LAST SIGN-OFF RUN OF EACH CONFIGURATION
-# The overdrive curve comes from a recorded run outside CI, named by OVERDRIVE_RUN.
-OVERDRIVE_RUN ?= $(RUN)
-
 curves:
 	$(PYTHON) -m forhold.curves response --run "$(RUN)" --out doc/th_response.png
 	$(PYTHON) -m forhold.curves offset --run "$(RUN)" --out doc/offset_cm.png
-	$(PYTHON) -m forhold.curves overdrive --run "$(OVERDRIVE_RUN)" --out doc/decision_overdrive.png \
-		--folder build/signoff/decision_overdrive.sim.decision_overdrive
 
 datasheet: curves
 	$(PYTHON) -m forhold.datasheet --run "$(RUN)" --out doc/datasheet.md

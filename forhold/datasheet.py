@@ -35,7 +35,6 @@ TIMING = [
 
 PICTURES = [                        # file in doc/, heading, the target that makes it
     ("th_response.png", "Sampler response against frequency", "make curves"),
-    ("decision_overdrive.png", "Decision time against overdrive", "make curves"),
     ("offset_cm.png", "Offset against common mode", "make curves"),
     ("sfdr_frequency.png", "SFDR against frequency", "make sfdr"),
     ("sampler_layout.png", "Sampler layout", "make doc/sampler_layout.png"),
@@ -497,8 +496,8 @@ def render(label, sections, timing, notes, readme, out_folder):
         parts += ["", f"### {title}", "", f"signoff/{config_name}.toml gave SIGNOFF {verdict} in the run {label}.", "", table]
     parts += ["", "## Notes", ""] + [f"- {note}" for note in notes]
     parts += ["", "## Curves and layouts", "",
-              "Each curve names the run that made it in its title. The decision time against overdrive comes from a "
-              "recorded run outside the sign-off, and the SFDR from the model.", "", pictures(out_folder), ""]
+              "Each curve names the run that made it in its title. The SFDR comes from the model.", "",
+              pictures(out_folder), ""]
     return "\n".join(parts)
 
 

@@ -165,17 +165,16 @@ rtl/wake.sv counts falling edges of clk after pd falls with a 4-bit LFSR behind 
 | sfdr | doc/sfdr_frequency.png and doc/sfdr_spectrum.png from the model's parameters (MODEL_RUNS=build/signoff/forhold/spec/model takes them from a whole sign-off run) |
 | logic | the sequencer's Icarus testbench and reset test |
 | flow | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners |
-| decision-curve | decision time against overdrive at every corner, for the datasheet, logs in build/records |
+| decision-curve | decision time against overdrive at every corner, logs in build/records |
 | datasheet | doc/datasheet.md and its curves from the last sign-off run of each configuration (`make datasheet RUN="CI of abc1234"`) |
 | check | the tests, `signoff run` on every configuration in signoff/, then the open list |
 
 ## Recorded runs outside CI
 
-These were run outside CI, on commit 5599be9 unless a row names another; doc/crossings.md says which ran side by side.
+These were run outside CI on commit 5599be9, before the preamplifier's rebuild, and have not been repeated on the present tree. doc/crossings.md says which ran side by side.
 
 | Run | Command | Result |
 |---|---|---|
 | mismatch, 30 samples at typ | `make mismatch` | offset_shift at most 0.48 mV, offset spread 3.0 mV rms, bow within 0.18 mV; wakeup_offset at most 0.035 mV |
 | preamplifier, ten seeds at slow_cold | `make preamp-seeds` | hysteresis at most 5e-06 mV; cross-to-diode gm ratio of one half up to 0.918, and of the loop (geometric mean of both halves) up to 0.751; least diode-load current 7.2 uA on the worst seed (the row on it is nominal) |
 | crossings | `make -j3 crossings` | every locked row met at all four crossings; the device-voltage row missed at the two with a 1.32 V supply (1.486 and 1.465 V), as at fast_hot (doc/crossings.md) |
-| decision time against overdrive, every corner, on the tree committed as 541efd8 | `make decision-curve` | at 1 mV after a full-scale low input at 0.25 V: 1.388 ns typ, 2.208 ns slow_cold, 2.173 ns slow_hot, 1.038 ns fast_hot; from 0.3 to 30 mV it falls by 0.08 ns (fast_hot) to 0.38 ns (slow_cold) (doc/decision_overdrive.png) |

@@ -36,7 +36,6 @@ TIMING = [
 PICTURES = [                        # file in doc/, heading, the target that makes it
     ("th_response.png", "Sampler response against frequency", "make curves"),
     ("offset_cm.png", "Offset against common mode", "make curves"),
-    ("sfdr_frequency.png", "SFDR against frequency", "make sfdr"),
     ("sampler_layout.png", "Sampler layout", "make doc/sampler_layout.png"),
     ("comparator_layout.png", "Comparator layout", "make doc/comparator_layout.png"),
 ]
@@ -496,8 +495,7 @@ def render(label, sections, timing, notes, readme, out_folder):
         parts += ["", f"### {title}", "", f"signoff/{config_name}.toml gave SIGNOFF {verdict} in the run {label}.", "", table]
     parts += ["", "## Notes", ""] + [f"- {note}" for note in notes]
     parts += ["", "## Curves and layouts", "",
-              "Each curve names the run that made it in its title. The SFDR comes from the model.", "",
-              pictures(out_folder), ""]
+              "Each curve names the run that made it in its title.", "", pictures(out_folder), ""]
     return "\n".join(parts)
 
 

@@ -145,9 +145,9 @@ def test_missing_gate_bulk_figure_fails(tmp_path, capsys):
 
 def test_missing_picture_fails(tmp_path, capsys):
     build = prepare(tmp_path)
-    (tmp_path / "doc" / "sfdr_frequency.png").unlink()
+    (tmp_path / "doc" / "offset_cm.png").unlink()
     assert generate(tmp_path, build) == 1
-    assert "sfdr_frequency.png" in capsys.readouterr().err
+    assert "offset_cm.png" in capsys.readouterr().err
 
 
 # OPEN ROWS

@@ -274,3 +274,6 @@ Whatever the detector, the latch is the cause. With 1 mV held the latch differen
 
 ## power_up: pd's release found during the supply ramp at slow_cold
 power_up looked for pd's falling edge from the start of the run, and at slow_cold found one at 250 ns, in the middle of the supply ramp, so the bench stopped with 'pd release or supply ramp not found' (`signoff sim ... power_up --corner slow_cold`, 92fd04a). pd follows the ramp through 50 ohm, and the gates it drives (clkgen's own input NOR since 60dd7b8) start to switch near half the final supply at slow_cold, and the current they draw most likely dipped pd across the level the bench looks for; the waveform was not saved, so the dip itself was not seen. The bench now looks for pd's release after the ramp has ended (from 500 ns), and slow_cold gives 0 errors with 9 of 9 decisions judged (working copy on 92fd04a).
+
+## SFDR curve: fast_hot records refused from 700 to 1800 MHz
+`make sfdr` on CI's parameters of 2ff1336 stopped at fast_hot near 700 MHz: the leak check read the tone as 5.7e-4 bins off bin 1 and its leakage of -64.8 dBc as reaching the largest spur at -60.5 dBc. The records at 1000, 1400 and 1800 MHz were refused alike (up to 1.1e-3 bins and -59.0 dBc), while those at 2200 and 2500 MHz and every record of the other corners passed. The records are coherent by construction, so the likely cause is the harmonics' pull on the sine fit of the entry above, now above the -66 dBc floor where the SFDR itself is near 60 dB. The curve is left out of the datasheet until the leak check can tell a harmonic-pulled fit from an off-bin tone, and the check is unchanged.

@@ -67,7 +67,7 @@ Not met, and on the open list (signoff/pending), with figures from the same run:
 - The SR stage's own offset, referred to the comparator's input through the gain to the latch nodes at its firing instant, is 2.90 mV at typ, 0.80 at slow_cold, 1.57 at slow_hot and 7.17 at fast_hot against 0.3 mV. The kept stage fires 102 to 170 ps after lat, when the latch has grown the difference only 1.05 to 1.45 times. Three rebuilt stages fired later and missed the 2.5 ns decision limit, because the latch grows with a time constant of 208 to 344 ps against the plan's 130 to 165 ps (Design failures, the 'SR stage' entries).
 - The power-down current, a stretch row, is 1.227 uA at fast_hot with clk running against 1 uA. Holding phs low in power-down gave 1.060 uA in a trial (Design failures, 'clkgen: phs held low in power-down') but cost th_tran its operating point at slow_cold with the bottom plates floating, so phs rests high until the drawn sampler has a rest device on each bottom plate.
 
-CI took 6897 s on this run, against CI's limit of 120 minutes and an aim of 30: forhold's rows took 5129 s on eight cores and its planted faults 1086 s, and the comparator's configuration 477 s of rows. Summed over the run folders' file times, the 16 wake-up offset runs took about 14100 s of one core, the 40 offset runs 7000 s, the model bench 4600 s over four corners (about 19 minutes a corner with the other runs beside it), and main, decision and sim_typ 2200 to 2900 s each. The faults' time is the model bench at both slow corners for switch_gate_off_n.
+CI took 6897 s on this run, against CI's limit of 120 minutes and an aim of 30: forhold's rows took 5129 s on eight cores and its planted faults 1086 s, and the comparator's configuration 477 s of rows. Summed over the run folders' file times, the 16 wake-up offset runs took about 14100 s of one core, the 40 offset runs 7000 s, the model bench 4600 s over four corners (about 19 minutes a corner with the other runs beside it), and main, decision and sim_typ 2200 to 2900 s each. The faults' time is the model bench at both slow corners for switch_gate_off_n. A second clean-clone run, of ef51dae with nothing beside the clone, printed the same figures in every configuration's values and the same verdicts, and took 7426 s, over CI's 120-minute limit (forhold's rows 5402 s, its planted faults 1434 s).
 
 The third design review's findings, with each repair and the run that covers it, are in doc/design_review.rst (Findings of the third review).
 

@@ -130,11 +130,20 @@ datasheet: curves
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations run beside the macro's, whose rows keep the eight cores busy
+# for most of the run; their reports are printed once the macro's is done.
 check: rtl layout test
-	status=0; \
+	mkdir -p build/check
+	status=0; others=""; \
 	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || status=1; \
+		case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/check/$$name.out 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for entry in $$others; do \
+		wait $${entry%%:*} || status=1; \
+		cat build/check/$${entry#*:}.out; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -26,12 +26,13 @@ xc inp inn outp outn vbp eqc lat vdd 0 comparator
 set num_threads=1
 
 * The trip point is the differential input at which the outputs cross, swept upward only
-* because the preamplifier's hysteresis is below 1 uV (preamp_dc).
+* because the preamplifier's hysteresis is below 1 uV (preamp_dc). The crossing is interpolated
+* between 100 uV steps; over one step the transfer departs from its chord by well under 1 uV.
 foreach cm 0.1 0.15 0.2 0.25 0.3 0.35 0.4
   alter vthr dc = $cm
   let low = $cm - 0.03
   let high = $cm + 0.03
-  dc vsig $&low $&high 20u
+  dc vsig $&low $&high 100u
   let vd = v(inp) - v(inn)
   let vo = v(outp) - v(outn)
   let trip = 1

@@ -28,33 +28,61 @@ set num_threads=1
 save v(cmp) v(vdd)
 let window = 50e-3
 let offsets = vector(3)
-let index = 0
 
 * BISECTION ON VIN AT EACH COMMON MODE
+* The trip point at 0.25 V is searched over +/- 50 mV in 12 steps (0.024 mV). Those at 0.1 and
+* 0.4 V are searched over +/- 3 mV about it, twice the row's 1.5 mV shift, in 8 steps (0.023 mV);
+* one that ends at that window's edge is searched again over +/- 50 mV in 12 steps.
 * Results leave each run through string variables, so every let below lives in the const plot.
-foreach cm 0.1 0.25 0.4
+let center = 0
+let span = window
+let steps = 12
+foreach cm 0.25 0.1 0.4
   let common = $cm
-  let low = -window
-  let high = window
-  repeat 12
-    let middle = (low + high) / 2
-    let level = common + middle
-    alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
-    alter @vthr[pwl] = [ 0 $&common 1e-6 $&common ]
-    tran 5p 4n 0 20p
-    let half = v(vdd)[0] / 2
-    meas tran q find v(cmp) at=3.9n
-    let above = q gt half
-    set above = "$&above"
-    destroy all
-    if $above
-      let high = middle
-    else
-      let low = middle
+  let searching = 1
+  while searching
+    let low = center - span
+    let high = center + span
+    let step = 0
+    while step lt steps
+      let middle = (low + high) / 2
+      let level = common + middle
+      alter @vsig[pwl] = [ 0 $&level 1e-6 $&level ]
+      alter @vthr[pwl] = [ 0 $&common 1e-6 $&common ]
+      tran 5p 4n 0 20p
+      let half = v(vdd)[0] / 2
+      meas tran q find v(cmp) at=3.9n
+      let above = q gt half
+      set above = "$&above"
+      destroy all
+      if $above
+        let high = middle
+      else
+        let low = middle
+      end
+      let step = step + 1
+    end
+    let trip = (low + high) / 2
+    let searching = 0
+    if (span lt window) & (abs(trip - center) gt 0.99 * span)
+      echo "offset: trip point at $cm V beyond +/- 3 mV of the one at 0.25 V, searched again over +/- 50 mV"
+      let center = 0
+      let span = window
+      let steps = 12
+      let searching = 1
     end
   end
-  let offsets[index] = (low + high) / 2
-  let index = index + 1
+  let index = 1
+  if common lt 0.2
+    let index = 0
+  end
+  if common gt 0.3
+    let index = 2
+  end
+  let offsets[index] = trip
+  let center = offsets[1]
+  let span = 3e-3
+  let steps = 8
 end
 
 * An offset at the edge of the search window was not found.

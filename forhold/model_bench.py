@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,8 @@ TONE_AMPLITUDE_V = 0.125
 TONE_POINTS = 32
 CLOCK_T0_S = 3.2e-9                  # clk falls at the pin here in every model_th run
 MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
+WORKERS = 4                          # ngspice runs at once, one thread each; a fixed count, not the machine's
+TH_CHUNKS = 4                        # the nominal T/H table is split into this many decks
 
 ROW_FIELDS = ["run", "clk_fall", "phs_fall", "gate_fall", "phs_rise", "eq_fall", "held_sig",
               "held_thr", "source_bp", "source_lag", "pin_lag", "hold_lag"]
@@ -82,11 +85,13 @@ def compose_value(value):
 
 
 def run_deck(name, text, workdir):
-    """Runs one deck and returns what it printed; an error line or exit voids the run."""
-    deck = workdir / (name + ".sp")
-    log = workdir / (name + ".log")
+    """Runs one deck in its own folder and returns what it printed; an error line or exit voids the run."""
+    folder = workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / (name + ".sp")
+    log = folder / (name + ".log")
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError("%s: ngspice exited with %d, see %s" % (name, result.returncode, log))
@@ -94,6 +99,29 @@ def run_deck(name, text, workdir):
         if line.startswith("error:") or "simulation(s) aborted" in line:
             raise BenchError("%s: %s" % (name, line.strip()))
     return result.stdout
+
+
+def run_decks(decks, workdir):
+    """Runs independent decks, WORKERS at a time, and returns what each printed, by name.
+
+    Every deck is run to its end, and the first failure in the order given voids the bench."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_deck, name, text, workdir) for name, text in decks.items()}
+    outputs, errors = {}, []
+    for name, future in futures.items():
+        try:
+            outputs[name] = future.result()
+        except BenchError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
+    return outputs
+
+
+def chunks(entries, count):
+    """entries in count consecutive slices of near-equal length, in their order."""
+    size = -(-len(entries) // count)
+    return [entries[start:start + size] for start in range(0, len(entries), size)]
 
 
 def parse_rows(text, name):
@@ -229,12 +257,10 @@ def main():
         return 1
 
     try:
-        # NOISE OF ONE DECISION AND THE HOLD NODE'S CAPACITANCE
-        noise_text = run_deck("noise", build_deck("noise.sp", header_path, netlist_path), workdir)
-        noise_v = read_figure(noise_text, "vn_mv") * 1e-3
-        hold_f = read_figure(noise_text, "chold_ff") * 1e-15
-
-        # NOMINAL T/H RUNS
+        # DECKS: NOISE OF ONE DECISION AND THE HOLD NODE'S CAPACITANCE, THE NOMINAL T/H RUNS IN
+        # TH_CHUNKS PARTS, AND FOR EACH MISMATCH SEED THE PREAMPLIFIER'S TRIP POINTS AND THREE DC
+        # T/H RUNS. Each model_th run starts from its own operating point (reset), so a split table
+        # gives the rows of the whole one.
         probe_phases = [(crossing - 360.0 * TONE_HZ * (CLOCK_T0_S + PROBE_CROSSING_S)) % 360.0
                         for crossing in (0.0, 180.0)]
         dc_entries = [(level, 0.25, 0, 0, 0) for level in LEVELS_V]
@@ -245,8 +271,28 @@ def main():
         probe_entries += [(0.25, 0.25, 0, FULL_PROBE_AMPLITUDE_V, phase) for phase in probe_phases]
         tone_entries = [(0.25, 0.25, 0, TONE_AMPLITUDE_V, tone_phase_deg(point)) for point in range(TONE_POINTS)]
         entries = dc_entries + ramp_entries + probe_entries + tone_entries
-        deck = build_deck("model_th.sp", header_path, netlist_path, th_table(entries))
-        rows = th_rows(parse_rows(run_deck("model_th", deck, workdir), "model_th"), len(entries))
+        parts = chunks(entries, TH_CHUNKS)
+
+        decks = {"noise": build_deck("noise.sp", header_path, netlist_path)}
+        for index, part in enumerate(parts):
+            decks["model_th%d" % (index + 1)] = build_deck("model_th.sp", header_path, netlist_path, th_table(part))
+        header = header_path.read_text()
+        held_levels = [0.1, 0.25, 0.4]
+        for seed in SEEDS:
+            seed_header = workdir / ("header_seed%d.spice" % seed)
+            seed_header.write_text(seeded_header(header, seed))
+            decks["preamp_seed%d" % seed] = build_deck("model_preamp.sp", seed_header, netlist_path)
+            table = th_table([(level, level, 0, 0, 0) for level in held_levels])
+            decks["th_seed%d" % seed] = build_deck("model_th.sp", seed_header, netlist_path, table)
+        outputs = run_decks(decks, workdir)
+
+        noise_v = read_figure(outputs["noise"], "vn_mv") * 1e-3
+        hold_f = read_figure(outputs["noise"], "chold_ff") * 1e-15
+
+        rows = []
+        for index, part in enumerate(parts):
+            name = "model_th%d" % (index + 1)
+            rows += th_rows(parse_rows(outputs[name], name), len(part))
         dc = list(zip(rows[:len(dc_entries)], LEVELS_V))
         rows = rows[len(dc_entries):]
         ramps = [(row, entry[2] * 1e9) for row, entry in zip(rows, ramp_entries)]
@@ -259,19 +305,13 @@ def main():
                       "jitter_s": JITTER_S, "noise_v": noise_v}
         parameters.update(fit_parameters(dc, ramps, probes, full_probe, hold_f))
 
-        # MISMATCH SEEDS
-        header = header_path.read_text()
-        held_levels = [0.1, 0.25, 0.4]
+        # OFFSET AGAINST COMMON MODE FOR EACH MISMATCH SEED
         seeds = {}
         for seed in SEEDS:
-            seed_header = workdir / ("header_seed%d.spice" % seed)
-            seed_header.write_text(seeded_header(header, seed))
             name = "preamp_seed%d" % seed
-            trips = parse_rows(run_deck(name, build_deck("model_preamp.sp", seed_header, netlist_path), workdir), name)
-            table = th_table([(level, level, 0, 0, 0) for level in held_levels])
+            trips = parse_rows(outputs[name], name)
             name = "th_seed%d" % seed
-            held = th_rows(parse_rows(run_deck(name, build_deck("model_th.sp", seed_header, netlist_path, table),
-                                                workdir), name), 3)
+            held = th_rows(parse_rows(outputs[name], name), 3)
             seeds[seed] = seed_offset(parameters["levels_v"], trips, held, held_levels)
     except BenchError as error:
         print("model: %s" % error, file=sys.stderr)

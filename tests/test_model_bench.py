@@ -44,6 +44,32 @@ def test_inner_probes_follow_a_flattened_cell():
     assert model_bench.flat_probes(deck, "x1 boost in th") == deck
 
 
+# PARALLEL RUNS
+def test_table_chunks_keep_every_entry_in_order():
+    entries = list(range(52))
+    parts = model_bench.chunks(entries, 4)
+    assert [len(part) for part in parts] == [13, 13, 13, 13]
+    assert sum(parts, []) == entries
+    assert sum(model_bench.chunks(list(range(5)), 4), []) == list(range(5))
+
+
+DECK_OK = "ok\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"row 1 2\"\n.endc\n.end\n"
+DECK_ERROR = "bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"error: planted in this test\"\n.endc\n.end\n"
+
+
+def test_parallel_decks_run_each_in_its_own_folder(tmp_path):
+    outputs = model_bench.run_decks({"first": DECK_OK, "second": DECK_OK}, tmp_path)
+    assert set(outputs) == {"first", "second"}
+    assert model_bench.parse_rows(outputs["second"], "second") == [[1.0, 2.0]]
+    assert (tmp_path / "first" / "first.log").is_file() and (tmp_path / "second" / "second.sp").is_file()
+
+
+def test_one_failed_deck_voids_the_parallel_runs(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="bad"):
+        model_bench.run_decks({"good": DECK_OK, "bad": DECK_ERROR, "later": DECK_OK}, tmp_path)
+    assert (tmp_path / "later" / "later.log").is_file()
+
+
 # PRINTED ROWS
 def test_rows_are_read():
     rows = model_bench.parse_rows("noise\nrow 0 1.5 -2e-3\nrow 1 3 4\n", "deck")

@@ -179,7 +179,7 @@ rtl/wake.sv counts falling edges of clk after pd falls with a 4-bit LFSR behind 
 | flow | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners |
 | decision-curve | decision time against overdrive at every corner, logs in build/records |
 | datasheet | doc/datasheet.md and its curves from the last sign-off run of each configuration (`make datasheet RUN="CI of abc1234"`) |
-| check | the tests, `signoff run` on every configuration in signoff/, then the open list |
+| check | the tests, `signoff run` on every configuration in signoff/ (the drawn cells' beside the macro's, their reports printed after it), then the open list |
 
 ## Recorded runs outside CI
 

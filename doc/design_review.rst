@@ -210,8 +210,8 @@ The built circuit was read at netlist and waveform level, block by block, and th
      - No figure yet.
    * - 26. CI took 77 minutes against 30.
      - medium
-     - Belongs to the next piece of work (CI time).
-     - No figure yet.
+     - offset and wakeup_offset search within windows set by the trip point they already hold, the model bench runs four decks at a time, and make check runs the drawn cells' configurations beside the macro's.
+     - CI of cfac9d3: 4619 s against 6897 s on 2ff1336, over the 30-minute aim and within the 120-minute limit (open list, ci_time_aim).
    * - 27. Parallel layout runs break each other through the kit's fixed PCell file.
      - low
      - Each PCell call gets a private temporary folder (54977aa). The run of two layouts side by side in separate checkouts belongs to the next piece of work.

@@ -14,7 +14,7 @@ Each th cell is an NMOS switch whose gate is lifted to about vin plus VDD in tra
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone of commit 2ff1336 with an empty HOME (6897 s), in which signoff's lock check passed for every configuration: SIGNOFF PASS for signoff/sampler.toml and signoff/comparator.toml, and SIGNOFF OPEN for signoff/forhold.toml, where the five rows that failed and the missed stretch row are on the open list. The planted faults of all three configurations were caught in the same run. doc/datasheet.md holds every row with its corner and netlist, the timing of one period and the main curves; `make datasheet` wrote it from this run.
+All figures below are from one run of `.ci/run` on a clean clone of commit cfac9d3 with an empty HOME (4619 s), in which signoff's lock check passed for every configuration: SIGNOFF PASS for signoff/sampler.toml and signoff/comparator.toml, and SIGNOFF OPEN for signoff/forhold.toml, where the five rows that failed and the missed stretch row are on the open list. The planted faults of all three configurations were caught in the same run. doc/datasheet.md holds every row with its corner and netlist, the timing of one period and the main curves; `make datasheet` wrote it from this run.
 
 | Row | Limit | Worst figure | Where | Margin | Extracted in the run | Status |
 |---|---|---|---|---|---|---|
@@ -27,11 +27,11 @@ All figures below are from one run of `.ci/run` on a clean clone of commit 2ff13
 | decision at 1 mV after a full-scale opposite input | at most 2.5 ns | 2.33 ns | slow_cold | 7 % | sampler, comparator | met |
 | decision, the comparator's own configuration | at most 2.5 ns | 2.33 ns | slow_cold | 7 % | comparator | met |
 | held difference in the case that sets the decision (project row) | 0.9 to 1.1 mV | 0.926 mV | fast_hot | 3 % | sampler, comparator | met |
-| offset shift over 0.1 to 0.4 V, ten seeds | at most 1.5 mV | 0.98 mV | fast_hot sample 6 | 35 % | sampler, comparator | met |
+| offset shift over 0.1 to 0.4 V, ten seeds | at most 1.5 mV | 0.91 mV | fast_hot sample 6 | 39 % | sampler, comparator | met |
 | input-referred noise at 85 C (estimate) | at most 0.6 mV | 0.358 mV | typ temp=85 | 40 % | sampler, comparator | met |
 | preamplifier hysteresis | at most 0.1 mV | 1.6e-08 mV | slow_cold | 100 % | comparator | met |
 | ready after pd falls | at most 300 ns | 260.3 ns | slow_cold | 13 % | sampler, comparator | met |
-| offset at the first decision read with ready high, four seeds | at most 1 mV | 0.117 mV | fast_hot sample 3 | 88 % | sampler, comparator | met |
+| offset at the first decision read with ready high, four seeds | at most 1 mV | 0.141 mV | fast_hot samples 1 and 3 | 86 % | sampler, comparator | met |
 | active power at 50 MHz | at most 1.2 mW | 0.451 mW | typ | 62 % | sampler, comparator | met |
 | power-down current, clk running (stretch) | at most 1 uA | 1.227 uA | fast_hot | -23 % | sampler, comparator | missed (stretch), open |
 | errors after a supply ramp with pd high (project row) | at most 0 | 0 | slow_cold | | sampler, comparator | met |
@@ -67,7 +67,7 @@ Not met, and on the open list (signoff/pending), with figures from the same run:
 - The SR stage's own offset, referred to the comparator's input through the gain to the latch nodes at its firing instant, is 2.90 mV at typ, 0.80 at slow_cold, 1.57 at slow_hot and 7.17 at fast_hot against 0.3 mV. The kept stage fires 102 to 170 ps after lat, when the latch has grown the difference only 1.05 to 1.45 times. Three rebuilt stages fired later and missed the 2.5 ns decision limit, because the latch grows with a time constant of 208 to 344 ps against the plan's 130 to 165 ps (Design failures, the 'SR stage' entries).
 - The power-down current, a stretch row, is 1.227 uA at fast_hot with clk running against 1 uA. Holding phs low in power-down gave 1.060 uA in a trial (Design failures, 'clkgen: phs held low in power-down') but cost th_tran its operating point at slow_cold with the bottom plates floating, so phs rests high until the drawn sampler has a rest device on each bottom plate.
 
-CI took 6897 s on this run, against CI's limit of 120 minutes and an aim of 30: forhold's rows took 5129 s on eight cores and its planted faults 1086 s, and the comparator's configuration 477 s of rows. Summed over the run folders' file times, the 16 wake-up offset runs took about 14100 s of one core, the 40 offset runs 7000 s, the model bench 4600 s over four corners (about 19 minutes a corner with the other runs beside it), and main, decision and sim_typ 2200 to 2900 s each. The faults' time is the model bench at both slow corners for switch_gate_off_n. A second clean-clone run, of ef51dae with nothing beside the clone, printed the same figures in every configuration's values and the same verdicts, and took 7426 s, over CI's 120-minute limit (forhold's rows 5402 s, its planted faults 1434 s).
+CI took 4619 s on this run, against CI's limit of 120 minutes and an aim of 30: forhold's rows took 4165 s on eight cores and its planted faults 326 s, with the comparator's configuration (884 s of rows) and the sampler's (134 s) run beside forhold's. Summed over the run folders' file times, with the three configurations' runs sharing the eight cores, the 16 wake-up offset runs took about 7900 s, the 40 offset runs 4500 s, main 4000 s, decision 3200 s, sim_typ 2200 s, th_tran 2000 s and the model bench, four decks at a time, 1900 s of wall time over four corners. The offset bench searches its trip points at 0.1 and 0.4 V within 3 mV of the one at 0.25 V, and the wake-up offset bench starts its settled search from a first-sample estimate and steps the search at ready away from the settled trip point, so that most seeds take two runs of 253.5 ns there (the bench prints the count); the wake-up offset figures are now the middles of 0.094 mV intervals, against 0.047 mV before. The run of 2ff1336, with the searches and the model bench as they were and the configurations one after another, took 6897 s with the same figures in every other row.
 
 The third design review's findings, with each repair and the run that covers it, are in doc/design_review.rst (Findings of the third review).
 
@@ -80,7 +80,7 @@ Design aims that are not rows, from the same run: k is 17.6 ps/V at slow_cold an
 | sampler | 117.0 x 31.2 um (3654 um2) | 413 fF | 0 errors | match | doc/sampler_layout.png |
 | comparator | 32.7 x 89.1 um (2915 um2) | 271 fF | 0 errors | match | doc/comparator_layout.png |
 
-`make layout` draws both cells with a gdstk script (layout/), taking each device from the kit's PCells through KLayout, and the sampler's delay cell from the kit's standard-cell GDS. The comparator's PMOS input pair is drawn ABBA over BAAB, with its neutralisers crossed like the pair, the bleeders in two rows that share a centroid, the loads and cross pair in alternating two-finger groups, and vss shields beside both input columns. Sizes, wiring, DRC and LVS are from CI of 2ff1336. In the sampler the replica th is the mirror image of the signal th about thdrv, so both hold nodes and both boost nodes carry the same wiring (9.5 fF on each hold node and 15.0 fF on each boost node, `signoff extract`). signoff/sampler.toml and signoff/comparator.toml check DRC and LVS and run the locked rows of each cell on the extracted netlist, each with one planted fault.
+`make layout` draws both cells with a gdstk script (layout/), taking each device from the kit's PCells through KLayout, and the sampler's delay cell from the kit's standard-cell GDS. The comparator's PMOS input pair is drawn ABBA over BAAB, with its neutralisers crossed like the pair, the bleeders in two rows that share a centroid, the loads and cross pair in alternating two-finger groups, and vss shields beside both input columns. Sizes, wiring, DRC and LVS are from CI of cfac9d3. In the sampler the replica th is the mirror image of the signal th about thdrv, so both hold nodes and both boost nodes carry the same wiring (9.5 fF on each hold node and 15.0 fF on each boost node, `signoff extract`). signoff/sampler.toml and signoff/comparator.toml check DRC and LVS and run the locked rows of each cell on the extracted netlist, each with one planted fault.
 
 ## Getting started
 
@@ -137,7 +137,7 @@ The model bench (forhold/model_bench.py, bench `model`) takes every parameter fr
 | sampling instant, gate share | benches/model_th.sp, probe tones at 201.5625 MHz crossing 0.125, 0.25 and 0.375 V rising and falling, and a full-scale one through 0.25 V |
 | offset against common mode | benches/model_preamp.sp (preamplifier DC sweeps) and three DC runs of model_th.sp for each of the ten mismatch seeds; the seed with the lowest SFDR near 200 MHz is kept |
 
-The same bench runs the extracted T/H on 32 samples of a 201.5625 MHz tone, one sample a run with the tone's phase stepped by 11.25 degrees, and prints held_error_mv, the worst difference between the model's held difference and the transistors' (signal less replica, threshold at 0.25 V), read after the bottom plates are grounded again and before eq opens. The held difference is compared because both hold nodes also carry a common kick that depends on both levels, and it cancels at the decision. In a run by hand of model_th's tone points at slow_cold the replica node, held at a DC threshold, moved by 2.3 mV with the signal; the comparator's input pair, which both nodes drive, is the likely path. The gate share is fitted within 0 to 1 together with the bottom-plate instant. The gate's delay after phs_n changes by only about 1 ps over the input range, so the share is loosely set (1 at typ and 0 at the other three corners in CI of 2ff1336), while the effective instant that the held value depends on fits the probes within 0.39 to 1.28 ps rms. `make model` runs the bench at every corner, and `make sfdr` draws doc/sfdr_frequency.png (SFDR from 20 MHz to 2.5 GHz) and doc/sfdr_spectrum.png (slow_cold near 200 MHz) from the parameters it left. Neither is committed while it refuses fast_hot's records (open list, sfdr_curve).
+The same bench runs the extracted T/H on 32 samples of a 201.5625 MHz tone, one sample a run with the tone's phase stepped by 11.25 degrees, and prints held_error_mv, the worst difference between the model's held difference and the transistors' (signal less replica, threshold at 0.25 V), read after the bottom plates are grounded again and before eq opens. The held difference is compared because both hold nodes also carry a common kick that depends on both levels, and it cancels at the decision. In a run by hand of model_th's tone points at slow_cold the replica node, held at a DC threshold, moved by 2.3 mV with the signal; the comparator's input pair, which both nodes drive, is the likely path. The gate share is fitted within 0 to 1 together with the bottom-plate instant. The gate's delay after phs_n changes by only about 1 ps over the input range, so the share is loosely set (1 at typ and 0 at the other three corners in CI of cfac9d3), while the effective instant that the held value depends on fits the probes within 0.39 to 1.28 ps rms. `make model` runs the bench at every corner, and `make sfdr` draws doc/sfdr_frequency.png (SFDR from 20 MHz to 2.5 GHz) and doc/sfdr_spectrum.png (slow_cold near 200 MHz) from the parameters it left. Neither is committed while it refuses fast_hot's records (open list, sfdr_curve).
 
 ## Wake-up sequencer
 

@@ -277,3 +277,6 @@ power_up looked for pd's falling edge from the start of the run, and at slow_col
 
 ## SFDR curve: fast_hot records refused from 700 to 1800 MHz
 `make sfdr` on CI's parameters of 2ff1336 stopped at fast_hot near 700 MHz: the leak check read the tone as 5.7e-4 bins off bin 1 and its leakage of -64.8 dBc as reaching the largest spur at -60.5 dBc. The records at 1000, 1400 and 1800 MHz were refused alike (up to 1.1e-3 bins and -59.0 dBc), while those at 2200 and 2500 MHz and every record of the other corners passed. The records are coherent by construction, so the likely cause is the harmonics' pull on the sine fit of the entry above, now above the -66 dBc floor where the SFDR itself is near 60 dB. The curve is left out of the datasheet until the leak check can tell a harmonic-pulled fit from an off-bin tone, and the check is unchanged.
+
+## CI: over its 120-minute limit
+A clean-clone CI of ef51dae took 7426 s, and the landing's CI was stopped at 120 minutes while make check printed forhold's report. forhold's rows took 5129 s on eight cores in CI of 2ff1336, about 40,400 s of one core summed over the run folders: 14,100 s in the 16 wake-up offset runs (seven whole-macro runs of 253.5 ns each to find the trip point at ready, though it lay within 0.03 mV of the settled one on 14 of 16 seeds), 7,000 s in the 40 offset runs (three 12-step searches over +/- 50 mV where the trip points at 0.1 and 0.4 V lie within 1 mV of the one at 0.25 V), and 4,600 s in the model bench, whose 24 independent decks ran one after another; the planted switch fault reran that bench at both slow corners for 1086 s. The offset bench now searches 0.1 and 0.4 V within 3 mV of the 0.25 V trip point (falling back to the full search at the window's edge), the wake-up offset bench starts from a first-sample estimate and steps the search at ready away from the settled point, the model bench runs four decks at a time with preamplifier sweeps at 100 uV steps, and make check runs the drawn cells' configurations beside forhold's. CI of cfac9d3 took 4619 s (forhold's rows 4165 s, faults 326 s) with the same figures in every row but the two searched ones.
